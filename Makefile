@@ -1,0 +1,45 @@
+# Baseband biquad: build, main job, tests and the longer design runs
+
+PYTHON ?= python3
+CONFIG := signoff/biquad.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: setup build rtl sizing tone test pytest signoff pending review clean
+
+# SET-UP AND BUILD
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: rtl
+
+rtl: build/rtl/biquad_ctrl.vvp
+
+build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+sizing:
+	$(PYTHON) sizing/gmid_sweep.py --jobs 4
+	$(PYTHON) sizing/tgate_ron.py
+
+# MAIN JOB
+# The 250 kHz tone through the whole filter at the typical corner, range H.
+tone: setup build
+	signoff sim $(CONFIG) tone --corner tt --at range_l=0
+
+# TESTS
+test: setup build pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q python/tests
+
+signoff:
+	signoff run signoff/biquad.toml
+	signoff run signoff/ota.toml
+
+pending:
+	@echo "== signoff/pending: rows and parts not met or not built yet =="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

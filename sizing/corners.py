@@ -1,0 +1,19 @@
+"""Process, supply and temperature of the locked corners and of the crossings run outside CI."""
+
+LOCKED = {
+    "tt": ("tt", 1.80, 27),
+    "ss_cold": ("ss", 1.62, -40),
+    "ss_hot": ("ss", 1.62, 85),
+    "ff_hot": ("ff", 1.98, 85),
+}
+
+CROSSINGS = {
+    "ff_lowv_hot": ("ff", 1.62, 85),
+    "ff_cold": ("ff", 1.98, -40),
+    "tt_lowv": ("tt", 1.62, 27),
+    "tt_highv": ("tt", 1.98, 27),
+}
+
+ALL = {**LOCKED, **CROSSINGS}
+
+MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
