@@ -10,6 +10,7 @@ LOCKED = {
 CROSSINGS = {
     "ff_lowv_hot": ("ff", 1.62, 85),
     "ff_cold": ("ff", 1.98, -40),
+    "ff_lowv_cold": ("ff", 1.62, -40),
     "tt_lowv": ("tt", 1.62, 27),
     "tt_highv": ("tt", 1.98, 27),
 }

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import numpy as np                                  # noqa: E402
+from corners import ALL, MODELS                     # noqa: E402
+
+CORNERS = ALL
+
+# SWITCHES
+# name, kind, wn, wp (um), role; every length is 0.15 um
+SWITCHES = (
+    ("tg_80_160", "tgate", 80, 160, "C1"),
+    ("tg_100_200", "tgate", 100, 200, "C3"),
+    ("tg_10_20", "tgate", 10, 20, "alternative"),
+    ("tg_40_80", "tgate", 40, 80, "alternative"),
+    ("tg_140_280", "tgate", 140, 280, "C2 and C4 joined, 2.5 pF"),
+    ("tg_80_240", "tgate", 80, 240, "alternative"),
+    ("nmos_20", "nmos", 20, 0, "vcmi and summing node"),
+    ("nmos_10", "nmos", 10, 0, "alternative"),
+)
+LENGTH = 0.15
+PROBE = 1e-3                                        # volts across each switch
+CAPACITANCE = 1e-12
+STEP = 0.05
+SWING = {"tgate": (0.5, 1.3), "nmos": (0.1, 0.9)}
+
+FIELDS = ("switch", "role", "wn_um", "wp_um", "l_um", "signal_v", "ron_ohm", "ron_c_ns")
+SUMMARY_FIELDS = ("corner", "switch", "role", "wn_um", "wp_um", "peak_ron_ohm", "peak_at_v",
+                  "peak_ron_c_ns", "gate_n_ff", "gate_p_ff")
+
+
+def device(name, drain, gate, source, body, width, model):
+    area = 0.29 * width
+    perimeter = 2 * width + 0.58
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model}_01v8 w={width:g} "
+            f"l={LENGTH:g} ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
+
+
+def deck(process, vdd, temp):
+    # Gates start on for the DC sweep, then turn off in the transient to give their charge.
+    lines = [f"Switch on-resistance at {process} {vdd} V {temp} C",
+             f".lib {MODELS} {process}",
+             f".temp {temp}",
+             f"Vdd vdd 0 {vdd}",
+             "Vs s 0 0.9"]
+    for index, (_, kind, wn, wp, _) in enumerate(SWITCHES):
+        lines.append(f"Vprobe{index} s b{index} {PROBE}")
+        lines.append(f"Vgn{index} gn{index} 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)")
+        lines.append(device(f"N{index}", "s", f"gn{index}", f"b{index}", "0", wn, "nfet"))
+        if kind == "tgate":
+            lines.append(f"Vgp{index} gp{index} 0 pwl(0 0 1n 0 1.2n {vdd})")
+            lines.append(device(f"P{index}", "s", f"gp{index}", f"b{index}", "vdd", wp, "pfet"))
+
+    lines += [".control",
+              "set num_threads=1",
+              "option gmin=1e-15",
+              f"dc Vs 0.1 1.3 {STEP}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata ron.txt " + " ".join(f"i(Vprobe{index})" for index in range(len(SWITCHES))),
+              "tran 5p 3n"]
+    for index, (_, kind, _, _, _) in enumerate(SWITCHES):
+        lines.append(f"meas tran charge_n{index} integ i(Vgn{index}) from=0.5n to=3n")
+        lines.append(f'echo "charge_n{index} = $&charge_n{index}"')
+        if kind == "tgate":
+            lines.append(f"meas tran charge_p{index} integ i(Vgp{index}) from=0.5n to=3n")
+            lines.append(f'echo "charge_p{index} = $&charge_p{index}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(path):
+    if not path.is_file():
+        raise RuntimeError(f"missing sweep output {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise RuntimeError(f"garbled sweep output {path}: {error}") from error
+    if data.shape[1] != len(SWITCHES) + 1 or len(data) < 2:
+        raise RuntimeError(f"sweep output {path} has shape {data.shape}")
+    return data[:, 0], data[:, 1:]
+
+
+def read_charges(log):
+    figures = dict(re.findall(r"^(charge_[np]\d+) = (\S+)$", log, re.MULTILINE))
+    charges = {}
+    for index, (_, kind, _, _, _) in enumerate(SWITCHES):
+        for side in ("n", "p") if kind == "tgate" else ("n",):
+            key = f"charge_{side}{index}"
+            try:
+                charges[key] = abs(float(figures[key]))
+            except (KeyError, ValueError):
+                raise RuntimeError(f"gate charge {key} missing or garbled in the ngspice log")
+    return charges
+
+
+def simulate(corner, out):
+    process, vdd, temp = CORNERS[corner]
+    folder = out / "runs" / f"ron_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ron.txt").unlink(missing_ok=True)
+    (folder / "ron.sp").write_text(deck(process, vdd, temp))
+    result = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        raise RuntimeError(f"ngspice failed at {corner}; see {folder / 'run.log'}")
+
+    signal, currents = read_currents(folder / "ron.txt")
+    return signal, currents, read_charges(log), vdd
+
+
+def tables(corner, out):
+    signal, currents, charges, vdd = simulate(corner, out)
+    rows, summary = [], []
+    for index, (name, kind, wn, wp, role) in enumerate(SWITCHES):
+        low, high = SWING[kind]
+        inside = (signal > low - 1e-6) & (signal < high + 1e-6)
+
+        # Current leaves the probe's negative node, so every reading in the swing must be negative.
+        current = currents[inside, index]
+        if np.any(current >= 0):
+            raise RuntimeError(f"{name} current of the wrong sign at {corner}")
+        resistance = PROBE / -current
+        voltages = signal[inside]
+        for voltage, ron in zip(voltages, resistance):
+            rows.append({"switch": name, "role": role, "wn_um": wn, "wp_um": wp, "l_um": LENGTH,
+                         "signal_v": f"{voltage:.2f}", "ron_ohm": f"{ron:.4g}",
+                         "ron_c_ns": f"{ron * CAPACITANCE * 1e9:.4g}"})
+
+        peak = np.argmax(resistance)
+        gate_p = charges.get(f"charge_p{index}", 0.0) / vdd
+        summary.append({"corner": corner, "switch": name, "role": role, "wn_um": wn, "wp_um": wp,
+                        "peak_ron_ohm": f"{resistance[peak]:.4g}",
+                        "peak_at_v": f"{voltages[peak]:.2f}",
+                        "peak_ron_c_ns": f"{resistance[peak] * CAPACITANCE * 1e9:.4g}",
+                        "gate_n_ff": f"{charges[f'charge_n{index}'] / vdd * 1e15:.1f}",
+                        "gate_p_ff": f"{gate_p * 1e15:.1f}"})
+
+    with open(out / f"ron_{corner}.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return summary
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Sweep switch on-resistance against signal voltage and write build/sizing/ron_CORNER.csv.")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        summaries = list(pool.map(lambda corner: tables(corner, arguments.out), arguments.corners))
+
+    with open(arguments.out / "ron_summary.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=SUMMARY_FIELDS)
+        writer.writeheader()
+        for summary in summaries:
+            writer.writerows(summary)
+
+    print(f"{'corner':13} {'switch':11} {'peak ohm':>9} {'at V':>5} {'ns/pF':>6} {'Cg n fF':>8} {'Cg p fF':>8}")
+    for summary in summaries:
+        for row in summary:
+            print(f"{row['corner']:13} {row['switch']:11} {row['peak_ron_ohm']:>9} {row['peak_at_v']:>5} "
+                  f"{row['peak_ron_c_ns']:>6} {row['gate_n_ff']:>8} {row['gate_p_ff']:>8}")
+
+
+if __name__ == "__main__":
+    main()
