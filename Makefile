@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl
+build: rtl sizing
 
 rtl: build/rtl/biquad_ctrl.vvp
 

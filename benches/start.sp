@@ -1,0 +1,182 @@
+Biquad start-up through a 10 us supply ramp, range from range_l
+.include cells/biquad.spice
+.include benches/phases.inc
+
+.param range_l = 0
+.csparam range_l = {range_l}
+.param ramp = 10u
+.param release = {ramp + 112.4n}
+
+* SUPPLY RAMP
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* SOURCES THAT FOLLOW THE SUPPLY
+* The phases, vcm, rst_n and rng_in scale with v(vdd), so nothing drives a pin above the rail.
+Bp1 p1_scaled 0 V = v(p1)*v(vdd)/{vdd}
+Bp1d p1d_scaled 0 V = v(p1d)*v(vdd)/{vdd}
+Bp2 p2_scaled 0 V = v(p2)*v(vdd)/{vdd}
+Bp2d p2d_scaled 0 V = v(p2d)*v(vdd)/{vdd}
+Rp1s p1_scaled p1s 100
+Rp1ds p1d_scaled p1ds 100
+Rp2s p2_scaled p2s 100
+Rp2ds p2d_scaled p2ds 100
+Bvcm vcm_drive 0 V = 0.9*v(vdd)/{vdd}
+Rvcm vcm_drive vcm 10
+Rinp vcm_drive inp 500
+Rinn vcm_drive inn 500
+Vrst_step rst_step 0 pwl(0 0 {release} 0 {release + 200p} 1)
+Brst rst_drive 0 V = v(rst_step)*v(vdd)
+Brngin rng_in_drive 0 V = {range_l}*v(vdd)
+Rrst rst_drive rst_n 100
+Rrngin rng_in_drive rng_in 100
+
+* CONTROLLER
+.include benches/ctrl_cosim.inc
+Xctrl p1s rst_n rng_in pu rng ctrl_cosim
+
+* FILTER AND LOAD
+Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu rng biquad
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+* REFERENCE BIAS
+* A second bias on a steady supply, started on its running branch, gives the lines and the reference
+* current that the ramped circuit must reach.
+Vddref vddref 0 {vdd}
+Vrngref rngref 0 {range_l*vdd}
+Xref vddref 0 rngref ref_vtail1 ref_vtail2 ref_vbn ref_vbp ref_vcn ref_vcp ref_vcmfb0 ref_vprn ref_vprp ref_vcmi bias
+.nodeset v(xref.nb)=0.7 v(xref.pb)=0.6 v(xref.nr)=0.07
+
+* Weak-inversion floor of the beta multiplier (K = 4), UT ln K across the core resistor. A core on
+* its running branch sits above it, and the zero-current state sits at 0 V.
+Bfloor floor 0 V = 8.617e-5*(temper + 273.15)*ln(4)
+Rfloor floor 0 1Meg
+
+* MEASURE
+.control
+set num_threads=1
+save v(vdd) v(pu) v(outp) v(outn) v(xdut.v1p) v(xdut.sum1p) v(xdut.sum2p) v(floor)
+save v(xdut.xbias.nr) v(xref.nr) v(ref_vbn) v(ref_vbp)
+foreach ota xota1 xota2
+  foreach gate gn_outn gn_outp gp_outn gp_outp
+    save v(xdut.{$ota}.{$gate})
+  end
+end
+foreach device xm2p xm2n xm4p xm4n xm5p xm5n xm6p xm6n
+  save @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+end
+if range_l > 0.5
+  let period = 200n
+else
+  let period = 50n
+end
+tran 0.2n 14u 0 2n
+
+let read = 12u
+let window = read - period
+let ramp_end = 10u
+
+* reference bias on its running branch
+let reference_ok = 0
+let ref_current = 99
+let floor_now = 99
+meas tran ref_current find v(xref.nr) at=11u
+meas tran floor_now find v(floor) at=11u
+if ref_current < 90 & ref_current > floor_now
+  let reference_ok = 1
+end
+
+* pu low for a full clock before the window
+let pu_fall = 99
+let pu_ok = 0
+meas tran pu_fall when v(pu)=0.9 fall=last
+if pu_fall < window - period
+  let pu_ok = 1
+end
+
+* bias start
+let current_error = abs(v(xdut.xbias.nr)/(v(xref.nr) + 1e-12) - 1)
+let error_at_read = 99
+let inside_since = 99
+meas tran error_at_read find current_error at=$&read
+meas tran inside_since when current_error=0.05 fall=last
+let bias_started = 0
+if error_at_read < 0.05 & inside_since < 90
+  let bias_started = 1
+  let bias_us = (inside_since - ramp_end)*1e6
+  if bias_us < 0
+    let bias_us = 0
+  end
+end
+
+* output common mode over the last clock before the read
+let cm_error = abs((v(outp) + v(outn))/2 - 0.9)
+let cm_worst = 99
+meas tran cm_worst max cm_error from=$&window to=$&read
+
+* floating gates against the reference lines
+let gate_worst = 0
+let gate_missing = 0
+foreach ota xota1 xota2
+  foreach gate gn_outn gn_outp
+    let gate_error = 99
+    let difference = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbn))
+    meas tran gate_error max difference from=$&window to=$&read
+    if gate_error > 90
+      let gate_missing = 1
+    end
+    if gate_error > gate_worst
+      let gate_worst = gate_error
+    end
+  end
+  foreach gate gp_outn gp_outp
+    let gate_error = 99
+    let difference = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbp))
+    meas tran gate_error max difference from=$&window to=$&read
+    if gate_error > 90
+      let gate_missing = 1
+    end
+    if gate_error > gate_worst
+      let gate_worst = gate_error
+    end
+  end
+end
+
+* integrating capacitors at the release, and the charge drawn from vcmi in the microsecond after it
+let ca_release = 99
+let cb_release = 99
+meas tran ca_release find v(xdut.v1p)-v(xdut.sum1p) at=$&pu_fall
+meas tran cb_release find v(outp)-v(xdut.sum2p) at=$&pu_fall
+let drawn = 0*v(vdd)
+foreach device xm2p xm2n xm4p xm4n xm5p xm5n xm6p xm6n
+  let drawn = drawn - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+end
+let charge_end = pu_fall + 1u
+let vcmi_charge = 99
+meas tran vcmi_charge integ drawn from=$&pu_fall to=$&charge_end
+
+echo "reference_nr_v = $&ref_current"
+echo "pu_fall_us = $&pu_fall"
+if reference_ok = 1 & pu_ok = 1
+  if bias_started = 1
+    echo "bias_us = $&bias_us"
+  end
+  if cm_worst < 90
+    let cm_error_mv = cm_worst*1e3
+    echo "cm_error_mv = $&cm_error_mv"
+  end
+  if gate_missing = 0
+    let gate_error_mv = gate_worst*1e3
+    echo "gate_error_mv = $&gate_error_mv"
+  end
+end
+if ca_release < 90 & cb_release < 90
+  echo "ca_release_v = $&ca_release"
+  echo "cb_release_v = $&cb_release"
+end
+if vcmi_charge < 90
+  let vcmi_charge_pc = vcmi_charge*1e12
+  echo "vcmi_charge_pc = $&vcmi_charge_pc"
+end
+.endc
+.end

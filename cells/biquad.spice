@@ -1,0 +1,97 @@
+.include cells/caparrays.spice
+
+.subckt biquad vdd vss inp inn outp outn vcm p1 p1d p2 p2d pu rng
+
+* PHASE BUFFERS
+Xbuf1 vdd vss p1 p1q p1qb clkbuf drive=6 $ eight NMOS of w=20 and the CMFB switches
+Xbuf1d vdd vss p1d p1dq p1dqb clkbuf drive=18 $ six wide transmission gates
+Xbuf2 vdd vss p2 p2q p2qb clkbuf drive=6 $ as Xbuf1
+Xbuf2d vdd vss p2d p2dq p2dqb clkbuf drive=18 $ as Xbuf1d
+Xbufpu vdd vss pu puq puqb clkbuf drive=6 $ power-up switches of both OTAs and CMFBs
+Xbufrng vdd vss rng rngq rngqb clkbuf drive=6 $ static, but drive 2 would put its smallest nfet below the 0.42 um minimum width
+
+* BIAS
+Xbias vdd vss rngq vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+
+* INTEGRATOR 1
+* Each half keeps its own summing node and output, so no branch crosses the halves.
+Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp puq ota
+Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1q p1qb p2q p2qb puq puqb cmfb
+
+* INTEGRATOR 2
+Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp puq ota
+Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2q p2qb p1q p1qb puq puqb cmfb
+
+* INTEGRATING CAPACITORS
+XCAp sum1p v1p cap_ca
+XCAn sum1n v1n cap_ca
+XCBp sum2p outp cap_cb
+XCBn sum2n outn cap_cb
+
+* INPUT AND FEEDBACK BRANCHES OF INTEGRATOR 1
+* C1 and C2 share their OTA plate (top1), which sees the same phasing for both.
+XC1p top1p c1p cap_c1
+XC1n top1n c1n cap_c1
+XC2p top1p fbp cap_c2
+XC2n top1n fbn cap_c2
+XS1p c1p inp p1dq p1dqb vdd vss tgate wn=80 wp=160 l=0.15 $ 272 ohm peak at ss_hot, Ron*C1 0.28 ns
+XS1n c1n inn p1dq p1dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
+XS2p c1p vcm p2dq p2dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
+XS2n c1n vcm p2dq p2dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
+XM1p top1p p1q sum1p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 115 ohm at 0.5 V ss_hot, 2.1 pF plate
+XM1n top1n p1q sum1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1p
+XM2p top1p p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1p
+XM2n top1n p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1p
+
+* INPUT AND DAMPING BRANCHES OF INTEGRATOR 2
+* C4 and C2 both sample the output in p2d, so they share their signal plate (fb).
+XC3p top2p c3p cap_c3
+XC3n top2n c3n cap_c3
+XC4p top2p fbp cap_c4
+XC4n top2n fbn cap_c4
+XS3p c3p v1p p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ 218 ohm peak at ss_hot, Ron*C3 0.31 ns
+XS3n c3n v1n p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
+XS4p c3p vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
+XS4n c3n vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
+XS5p fbp outp p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ C2 and C4 together, 2.5 pF
+XS5n fbn outn p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
+XS6p fbp vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
+XS6n fbn vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
+XM3p top2p p2q sum2p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 115 ohm at 0.5 V ss_hot, 2.9 pF plate
+XM3n top2n p2q sum2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM3p
+XM4p top2p p1q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM3p
+XM4n top2n p1q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM3p
+
+* POWER-UP HOLD
+* Summing nodes at vcmi and outputs at vcm keep the operating charge on CA and CB.
+XM5p sum1p puq vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only, small for leakage
+XM5n sum1n puq vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM5p
+XM6p sum2p puq vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM5p
+XM6n sum2n puq vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM5p
+XS7p v1p vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ about 350 ohm at tt, so the OTA output cannot pull v1 far from vcm during pu
+XS7n v1n vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
+XS8p outp vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
+XS8n outn vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
+
+* WIRE LOAD
+Cw_sum1p sum1p vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_sum1n sum1n vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_sum2p sum2p vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_sum2n sum2n vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_top1p top1p vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_top1n top1n vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_top2p top2p vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_top2n top2n vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_v1p v1p vss 8f $ estimate, 80 um of met1; removed once drawn
+Cw_v1n v1n vss 8f $ estimate, 80 um of met1; removed once drawn
+Cw_outp outp vss 10f $ estimate, 100 um of met1; removed once drawn
+Cw_outn outn vss 10f $ estimate, 100 um of met1; removed once drawn
+Cw_c1p c1p vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_c1n c1n vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_c3p c3p vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_c3n c3n vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_fbp fbp vss 5f $ estimate, 50 um of met1; removed once drawn
+Cw_fbn fbn vss 5f $ estimate, 50 um of met1; removed once drawn
+Cw_vcmi vcmi vss 15f $ estimate, 150 um of met1; removed once drawn
+Cw_vcm vcm vss 15f $ estimate, 150 um of met1; removed once drawn
+.ends

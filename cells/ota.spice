@@ -1,0 +1,50 @@
+.subckt ota vdd vss inp inn outp outn cmc vtail vbn vbp vcn vcp vprn vprp pu
+
+* TAIL AND INPUT PAIR
+XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, gm/ID 14, pfet L 0.5 tt
+XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XM1
+
+* NMOS FOLDED SOURCES
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
+XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
+XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
+XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
+
+* CASCODES
+XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 150 uA, gm/ID 12, nfet L 0.5 tt
+XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM7
+XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
+
+* PMOS TOP SOURCES
+XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
+
+* FLOATING GATE COUPLING
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, alpha 0.92 on XM3 at tt
+XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, alpha 0.87 on XM9 at tt
+XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ copy of XCB1
+XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ copy of XCB2
+
+* PSEUDO-RESISTORS
+* Bodies sit on the bias line in their own p-well (deep n-well), so the junctions on a floating gate
+* see no reverse bias and cannot walk it at 85 C. The bias replica of vprn and vprp is built the same way.
+XMR1 gn_outn vprn vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, one of the 200 fingers of the vprn replica, 4 to 6 Gohm
+XMR2 gn_outp vprn vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMR1
+XMR3 gp_outn vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, one of the 200 fingers of the vprp replica, 4 to 6 Gohm
+XMR4 gp_outp vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMR3
+
+* POWER-UP SWITCHES
+XMS1 gn_outn pu vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, low Ron onto up to 2.5 pF of gate during pu
+XMS2 gn_outp pu vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+XMS3 gp_outn pu vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+XMS4 gp_outp pu vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+
+* WIRE LOAD
+Cwoutp outp vss 5f $ estimate, 100 um of met1; removed once drawn
+Cwoutn outn vss 5f $ estimate, 100 um of met1; removed once drawn
+Cwfoldp foldp vss 2f $ estimate, 40 um of met1; removed once drawn
+Cwfoldn foldn vss 2f $ estimate, 40 um of met1; removed once drawn
+Cwtail tail vss 3f $ estimate, 60 um of met1; removed once drawn
+.ends
