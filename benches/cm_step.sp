@@ -5,9 +5,10 @@ Biquad common-mode recovery after a 10 mV input step, range from range_l
 .param range_l = 0
 .csparam range_l = {range_l}
 
-* rst_n is released 12.4 ns into a p1 pulse, later in L because the bias lines take about 2 us to
-* settle there. The controller then releases pu on the p1 edge at 1 us (H) or 3.8 us (L), and the
-* step comes one clock later, 12.4 ns into a phase.
+* rst_n is released 12.4 ns into a p1 pulse, later in L because the operating point is solved while
+* the controller outputs still read 0, so the bias starts in its range H state and must settle to L.
+* The controller then releases pu on the p1 edge at 1 us (H) or 3.8 us (L), and the step comes one
+* clock later, 12.4 ns into a phase.
 .param release = {range_l > 0.5 ? 3012.4n : 112.4n}
 .param step_time = {range_l > 0.5 ? 4012.4n : 1062.4n}
 .csparam step_time = {step_time}
@@ -37,6 +38,7 @@ Cloadn outn 0 1p
 
 * MEASURE
 * Each row is read 0.2 ns before p2 rises, when both integrators hold settled outputs.
+.options klu
 .control
 set num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn) v(pu) v(incm)

@@ -28,6 +28,7 @@ Cloadn outn 0 1p
 
 * MEASURE
 * The filter settles within 3 us of the pu release near 1 us (H), so the last 20 clocks are averaged.
+.options klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(pu)

@@ -29,12 +29,13 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * MEASURE
-* rst_n is released 12.4 ns into a p1 pulse, later in L because the bias lines take about 2 us to
-* settle there. pu then falls at 1 us (H) or 3.8 us (L), and the average runs over whole clock
-* periods from 2 us after that.
-* The split comes from the drain currents of every PMOS on vdd in the OTAs and the phase buffers,
-* and the bias is the remainder, so it also holds the leakage of the switches. The kit's pfet reports
-* a positive id for current from source to drain.
+* rst_n is released 12.4 ns into a p1 pulse, later in L because the operating point is solved while
+* the controller outputs still read 0, so the bias starts in its range H state and must settle to L.
+* pu then falls at 1 us (H) or 3.8 us (L), and the average runs over whole clock periods from 2 us
+* after that. The split comes from the drain currents of every PMOS on vdd in the OTAs and the phase
+* buffers, and the bias is the remainder, so it also holds the leakage of the switches. The kit's pfet
+* reports a positive id for current from source to drain.
+.options klu
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(pu)

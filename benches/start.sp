@@ -53,6 +53,7 @@ Bfloor floor 0 V = 8.617e-5*(temper + 273.15)*ln(4)
 Rfloor floor 0 1Meg
 
 * MEASURE
+.options klu
 .control
 set num_threads=1
 save v(vdd) v(pu) v(outp) v(outn) v(xdut.v1p) v(xdut.sum1p) v(xdut.sum2p) v(floor)
@@ -115,29 +116,41 @@ let cm_worst = 99
 meas tran cm_worst max cm_error from=$&window to=$&read
 
 * floating gates against the reference lines
+* The summing-node steps at the phase edges reach the gates through Cb, so the operating point is
+* read 1.7 ns before p1 and p2 fall, when both integrators are settled. The peak over the whole
+* period is printed beside it.
+let settled_1 = window + period/2 - 1.7n
+let settled_2 = window + period - 1.7n
 let gate_worst = 0
+let gate_peak = 0
 let gate_missing = 0
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp
-    let gate_error = 99
-    let difference = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbn))
-    meas tran gate_error max difference from=$&window to=$&read
-    if gate_error > 90
-      let gate_missing = 1
-    end
-    if gate_error > gate_worst
-      let gate_worst = gate_error
-    end
+    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbn))
   end
   foreach gate gp_outn gp_outp
-    let gate_error = 99
-    let difference = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbp))
-    meas tran gate_error max difference from=$&window to=$&read
-    if gate_error > 90
+    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbp))
+  end
+end
+foreach ota xota1 xota2
+  foreach gate gn_outn gn_outp gp_outn gp_outp
+    let gate_1 = 99
+    let gate_2 = 99
+    let gate_max = 99
+    meas tran gate_1 find error_{$ota}_{$gate} at=$&settled_1
+    meas tran gate_2 find error_{$ota}_{$gate} at=$&settled_2
+    meas tran gate_max max error_{$ota}_{$gate} from=$&window to=$&read
+    if gate_1 > 90 | gate_2 > 90 | gate_max > 90
       let gate_missing = 1
     end
-    if gate_error > gate_worst
-      let gate_worst = gate_error
+    if gate_1 > gate_worst
+      let gate_worst = gate_1
+    end
+    if gate_2 > gate_worst
+      let gate_worst = gate_2
+    end
+    if gate_max > gate_peak
+      let gate_peak = gate_max
     end
   end
 end
@@ -145,8 +158,10 @@ end
 * integrating capacitors at the release, and the charge drawn from vcmi in the microsecond after it
 let ca_release = 99
 let cb_release = 99
-meas tran ca_release find v(xdut.v1p)-v(xdut.sum1p) at=$&pu_fall
-meas tran cb_release find v(outp)-v(xdut.sum2p) at=$&pu_fall
+let ca_voltage = v(xdut.v1p) - v(xdut.sum1p)
+let cb_voltage = v(outp) - v(xdut.sum2p)
+meas tran ca_release find ca_voltage at=$&pu_fall
+meas tran cb_release find cb_voltage at=$&pu_fall
 let drawn = 0*v(vdd)
 foreach device xm2p xm2n xm4p xm4n xm5p xm5n xm6p xm6n
   let drawn = drawn - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
@@ -157,17 +172,18 @@ meas tran vcmi_charge integ drawn from=$&pu_fall to=$&charge_end
 
 echo "reference_nr_v = $&ref_current"
 echo "pu_fall_us = $&pu_fall"
-if reference_ok = 1 & pu_ok = 1
-  if bias_started = 1
-    echo "bias_us = $&bias_us"
-  end
+* A bias that never started leaves every start figure unprinted.
+if reference_ok = 1 & pu_ok = 1 & bias_started = 1
+  echo "bias_us = $&bias_us"
   if cm_worst < 90
     let cm_error_mv = cm_worst*1e3
     echo "cm_error_mv = $&cm_error_mv"
   end
   if gate_missing = 0
     let gate_error_mv = gate_worst*1e3
+    let gate_peak_mv = gate_peak*1e3
     echo "gate_error_mv = $&gate_error_mv"
+    echo "gate_peak_mv = $&gate_peak_mv"
   end
 end
 if ca_release < 90 & cb_release < 90

@@ -67,7 +67,7 @@ meas tran vsd_1 min source_p from=4u to=20u
 meas tran vsd_2 min source_n from=4u to=20u
 meas tran vsd_3 min cascode_p from=4u to=20u
 meas tran vsd_4 min cascode_n from=4u to=20u
-let top_vsd = vecmax(vsd_1) + 0
+let top_vsd = vsd_1
 if vsd_2 < top_vsd
   let top_vsd = vsd_2
 end
@@ -77,7 +77,7 @@ end
 if vsd_4 < top_vsd
   let top_vsd = vsd_4
 end
-if vecmax(vsd_1) < 90 & vecmax(vsd_2) < 90 & vecmax(vsd_3) < 90 & vecmax(vsd_4) < 90
+if vsd_1 < 90 & vsd_2 < 90 & vsd_3 < 90 & vsd_4 < 90
   echo "top_vsd_min_v = $&top_vsd"
 end
 .endc

@@ -19,6 +19,7 @@ Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp puq ota
 Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1q p1qb p2q p2qb puq puqb cmfb
 
 * INTEGRATOR 2
+* The CMFB phases are swapped here, so each CMFB joins Cs to its outputs while its own OTA holds.
 Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp puq ota
 Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2q p2qb p1q p1qb puq puqb cmfb
 

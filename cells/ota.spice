@@ -1,25 +1,25 @@
 .subckt ota vdd vss inp inn outp outn cmc vtail vbn vbp vcn vcp vprn vprp pu
 
 * TAIL AND INPUT PAIR
-XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, gm/ID 14, pfet L 0.5 tt
-XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XM1
+XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 mult=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, L 0.35 cuts the pair gate area and the input capacitance
+XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XM1
 
 * NMOS FOLDED SOURCES
-XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
-XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
-XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
-XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 mult=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
+XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 mult=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
+XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
+XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
 
 * CASCODES
-XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 150 uA, gm/ID 12, nfet L 0.5 tt
-XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM7
-XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
-XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
+XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 mult=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 150 uA, gm/ID 12, nfet L 0.5 tt
+XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 mult=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM7
+XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
 
 * PMOS TOP SOURCES
-XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
-XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
+XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
 XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, alpha 0.92 on XM3 at tt

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. The first review produced thirteen
+findings, each folded into the plan. The second listed four cases found by reading the plan and the
+specification. Each row below gives the failing case, its severity, the fix or the reason for none,
+the run that covers it and what that run showed. All figures come from the schematic in ngspice 45
+(`signoff sim` on signoff/biquad.toml, gmin 1e-15) unless a row says otherwise. Runs marked
+`make review` are the design runs of that target, made once and recorded here, failures too.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 24 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - The floating gates give the OTA a common-mode gain of about 2.8 from summing node to output.
+       A branch inverted by crossed wires returns common-mode charge with the wrong sign, so the
+       common mode runs to a rail within a microsecond.
+     - Blocks filter_gain, filter_thd, startup_cm
+     - Every differential inversion is made by switch phasing. C1, C3 and C4 are inverting branches,
+       C2 is delayed and non-inverting, and no branch crosses the halves.
+     - cm_step bench at tt in H and L (`make review`): no tone, 10 mV common-mode step one clock
+       after pu, common mode of v1 and of the outputs every clock for 10 us
+     - RESULT_F1
+   * - 2
+     - During pu the integrating capacitors were shorted with the summing nodes at vcmi, so 5.3 pC
+       had to flow through vcmi at release and the outputs were still 270 mV low at the read in L.
+     - Blocks startup_cm, startup_gates
+     - During pu the summing nodes are held at vcmi and the outputs at vcm, so CA and CB keep the
+       operating charge. Cc is precharged to vcm - vcmfb0 and cmc is held at vcmfb0.
+     - start bench at ss_cold, ss_hot and ff_hot in both ranges, printing the voltage across CA and CB
+       at the release edge and the charge drawn from vcmi after it (`make review`)
+     - RESULT_F2
+   * - 3
+     - Settling in H at the slow corner with high capacitors took 20.1 ns before switches, with α of
+       0.57 on the PMOS sources.
+     - Blocks settle_h
+     - Budget at ss_hot with high passives, about 1.5 pF to 2 pF on the PMOS gates and 1.4 pF on the
+       NMOS gates, switch Ron·C well under the time constant.
+     - settle bench at ss_hot and ss_cold, printing t_ns and the fitted time constant; on-resistance
+       tables at every corner (`python3 sizing/tgate_ron.py`)
+     - RESULT_F3
+   * - 4
+     - The gain read at 0 Hz misses the boost, because Cb is open there.
+     - Blocks ota_gain, ota_gain_mismatch
+     - The DC gain is the plateau above the pseudo-resistor corner, read at 1 kHz ("A new class AB
+       folded-cascode operational amplifier", Section 3, equation (6)). The 0 Hz gain is printed
+       beside it and kept above 55 dB too.
+     - ota_ac at every corner, printing dc_gain_db, gain_0hz_db and fp_hz (`make review`)
+     - RESULT_F4
+   * - 5
+     - With equal scaling v1 swings 1.43 times the output, past the top stack of OTA 1 at 1.62 V.
+     - Degrades filter_thd at the slow corners
+     - Integrator 1 scaled up (C3 = 7 units, CA = 23 units).
+     - tone at ss_hot and ss_cold, printing the v1 crest per side and the least VSD of OTA 1's top
+       devices (`make review`)
+     - RESULT_F5
+   * - 6
+     - With vcmi at 0.3 VDD the pair's source would sit above the rail at ss_cold and the tail would
+       keep 40 mV.
+     - Blocks every OTA row at ss_cold
+     - vcmi comes from a replica of the pair and tail (VDD minus the tail drop minus the pair's VSG),
+       decoupled by a 10 pF MIM.
+     - ota_op at every corner, printing tail VSD, pair VSG and tail current (`make review`)
+     - RESULT_F6
+   * - 7
+     - A cut-off pseudo-resistor (1e13 to 1e14 Ω) lets gmin and junction leakage at 85 C walk the
+       floating gates by hundreds of millivolts.
+     - Blocks ota_gain, pm_diff, pm_cmfb, noise_h
+     - NMOS pseudo-resistors in weak inversion from replica gate lines (vprn, vprp), 4 GΩ to 7 GΩ at
+       every corner, with their bodies on their own line. gmin 1e-15. Every bench that starts from an
+       operating point withholds its figures if a gate sits more than 1 mV from its line.
+     - ota_op at every corner with gmin 1e-15 and with 1e-12 (`make review`)
+     - RESULT_F7
+   * - 8
+     - Each floating gate carries kT/C of its own below fp, which from 10 Hz adds about 350 uV at the
+       input at ff_hot.
+     - Blocks noise_h
+     - fp stays under 50 Hz and the band starts at 1 kHz. The noise bench prints the floating-gate
+       term on its own.
+     - noise at ff_hot, listing each term and the band edges (`make review`)
+     - RESULT_F8
+   * - 9
+     - A start bench that read its last sample and compared the run with itself passed a bias that
+       never started.
+     - Blocks the meaning of startup_bias, startup_cm, startup_gates
+     - The reference current comes from a separate bias instance held on its running branch and checked
+       against the beta-multiplier relation. The rows read the worst error over the last clock period
+       before the read, against that verified bias.
+     - Planted fault tests/faults/dead_startup.patch (XSTART's gate tied to vss) must fail
+       startup_bias at every corner and range (signoff's faults check in CI)
+     - RESULT_F9
+   * - 10
+     - A synchroniser that resets to H stretches pu to 1.2 us in L, and a release on a clock edge
+       races.
+     - Degrades startup_cm in L
+     - The synchroniser and rng reset to L. Benches release rst_n between clock edges.
+     - Controller scratch deck (pu width in cycles for both values of rng_in held through reset); the
+       self-checking controller bench comes with the logic's own bench
+     - pu lasts 4 cycles after a reset in L and 18 after a reset in H (scratch ngspice deck with
+       d_cosim, both clock periods). The self-checking bench is not built yet and is listed in
+       signoff/pending.
+   * - 11
+     - No plain transmission gate conducts near 0.9 V at ss_cold (80 kΩ for 10/20 um), because the two
+       thresholds add up to more than 1.62 V.
+     - Blocks filter_gain, filter_thd, settle_h, settle_l and the start rows at ss_cold
+     - Attempt 1: switches sized for ss_hot. Attempt 2: a boosted NMOS gate drive (see the second
+       review, case 2). The rows stay in CI at ss_cold and are recorded attempt by attempt.
+     - On-resistance table of the sized gates at every corner and crossing; tone and settle at ss_cold
+       (`make review`)
+     - RESULT_F11
+   * - 12
+     - A CMFB phase-margin probe at cmc sees no crossover, because the loop through the summing nodes
+       and floating gates is stronger than the CMFB slice.
+     - Blocks pm_cmfb
+     - The common-mode loop is broken at the outputs.
+     - loop bench printing pm_cmfb_deg from the output break beside pm_cmfb_cmc_deg from a cmc break
+     - RESULT_F12
+   * - 13
+     - Switches sized for a slow corner need several times the planned gate capacitance, and the
+       settling fix adds OTA current.
+     - Degrades power_h margin
+     - Budget 0.35 mW of clock buffers and 1.1 mW for each OTA.
+     - power bench at tt in both ranges, split by supply branch
+     - RESULT_F13
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 22 22
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - PMOS pseudo-resistors and power-up switches on vbp cannot conduct at ss_cold, where vbp sits near
+       0.42 V, and one vpr line cannot serve vbn and vbp, which cross between corners.
+     - NMOS pseudo-resistors and NMOS power-up switches on both sides, with two gate lines (vprn, vprp)
+       from replicas that sit on vbn and vbp.
+     - Operating point of the bias at every corner with a 1 mV test device on each line (scratch deck,
+       recorded in doc/notes/ota-pseudo-resistor-nmos.md); ota_ac fp_hz at every corner
+     - A PMOS on vbp with its gate at vss reads 2.1e13 Ω at ss_cold and 0.4 MΩ at ff_hot, so the case
+       held. The NMOS pseudo-resistors read 4.2 GΩ to 6.3 GΩ at the four corners. Fixed.
+   * - 2
+     - At ss_cold the mid-rail switches cannot settle a 1 pF capacitor, and plain sizing cannot show
+       the rows out of reach while a boosted gate drive could meet them.
+     - A boosted NMOS gate drive for the mid-rail switches, within the 1.98 V rating.
+     - On-resistance table of the boosted gate; tone at tt and ss_cold with it
+     - RESULT_C2
+   * - 3
+     - A change of rng_in to L before the clock slows gives a pu of 4 cycles at 20 MHz (0.2 us).
+     - The controller counts 16 cycles after every range change and 4 only after a reset in L.
+       vcmi no longer moves with the range.
+     - range_change bench (H to L at 20 MHz, clock slowed 1 us later, read 2 us after that), project
+       rows range_change_cm and range_change_gates
+     - RESULT_C3
+   * - 4
+     - The start rows could pass while pu still held the nodes they measure.
+     - rst_n is released a little after the ramp, and the start bench withholds its figures unless pu
+       has been low for at least one full clock period before the read window.
+     - start bench at every corner in both ranges
+     - RESULT_C4

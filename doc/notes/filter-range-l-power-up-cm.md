@@ -21,3 +21,5 @@ Two things added up:
 After both changes the same bench keeps v1 within 125 mV and the outputs within 36 mV over the last microsecond, with no runaway. The remaining offset comes from OTA 1 needing cmc 85 mV below vcmfb0 in L. The switched-capacitor CMFB is proportional, so that shift appears one for one as the v1 error.
 
 A range change made while the clock still runs at 20 MHz gives only 16 cycles (0.8 us) of pu, which is shorter than the L settling of vcmi. That case has not been run.
+
+The bias has since been changed so that vcmi no longer depends on rng (see the note on the output common mode drifting after a change to range L).
