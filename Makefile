@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
 
 .PHONY: setup build rtl sizing tone test pytest signoff pending review clean
 
@@ -40,6 +41,15 @@ signoff:
 pending:
 	@echo "== signoff/pending: rows and parts not met or not built yet =="
 	@cat signoff/pending
+
+# DESIGN-REVIEW RUNS
+# Every bench at the four corners on the schematic, and the common-mode step in both ranges.
+# Outside CI: about an hour of CPU. Logs land in build/review/.
+review: setup build
+	mkdir -p build/review
+	signoff sim $(CONFIG) cm_step --corner tt --at range_l=0,1 2>&1 | tee build/review/cm_step.txt
+	signoff sim $(CONFIG) ota_ac ota_op loop settle slew noise --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 2>&1 | tee build/review/ota.txt
+	signoff sim $(CONFIG) tone start range_change power --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 2>&1 | tee build/review/filter.txt
 
 clean:
 	rm -rf build

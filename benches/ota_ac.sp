@@ -1,4 +1,7 @@
 OTA open-loop gain in its integrator feedback and load, range from range_l
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/bias.spice
 .param range_l = 0
 
 * SOURCES

@@ -1,10 +1,10 @@
 .subckt bias vdd vss rng vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi
 
 * BETA MULTIPLIER
-XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, gm/ID 13, nfet L 2 tt
-XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4
-XMP1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ 10 uA, gm/ID 10, pfet L 2 tt
-XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ copy of XMP1
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, gm/ID 13, nfet L 2 tt
+XMN2 pb nb nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4
+XMP1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 mult=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ 10 uA, gm/ID 10, pfet L 2 tt
+XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 mult=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ copy of XMP1
 XRCORE nr vss vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.3 kohm sets gm of XMN1 near 1/R
 
 * START-UP
@@ -27,27 +27,34 @@ XTNOFF nbs rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * TAIL LINES
 * Each tail replica sits under a pair replica whose gate is vcmi, so its VSD is the OTA tail drop.
 XRT1 tail1 vtail1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMT, 10 uA
-XRT1P vtail1 vcmi tail1 tail1 sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at the full replica current
+XRT1P vtail1 vcmi tail1 tail1 sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at the full replica current
 XST1A vtail1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
 XST1B vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
 XST1C vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
 XST1D vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
 XRT2 tail2 vtail2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XRT1
-XRT2P vtail2 vcmi tail2 tail2 sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XRT1P
+XRT2P vtail2 vcmi tail2 tail2 sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XRT1P
 XST2A vtail2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
 XST2B vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
 XST2C vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
 XST2D vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
 
 * INPUT COMMON MODE
-* XRD also carries a fixed 10 uA from the core, so the tail drop stays above the tail's vdsat in range L.
-XRD vdd xcm vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kohm, 0.3 V tail drop at 20 uA
-XRCM xcm vcmi vcmi xcm sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at 10 uA
-XSDROP xcm nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 10 uA
-XSCMA vcmi nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
-XSCMB vcmi nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
-XSCMC vcmi nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
-XSCMD vcmi nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
+* The vcmi replica runs at its range-H current in both ranges, so vcmi does not step on a range change.
+* The summing nodes follow vcmi through the sampling plates and carry the floating gates with them, so a
+* vcmi step that outlasts pu would shift the OTA currents until the pseudo-resistors catch up (ms).
+XRD vdd xcm vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kohm, 0.3 V tail drop at 20 uA in both ranges
+XRCM xcm cmref cmref xcm sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at 10 uA
+XSDROP xcm nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 10 uA
+XSCM cmref nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA for XRCM and 5 uA from the level shift
+
+* VCMI FOLLOWER
+* The replica alone has about 22 kohm behind it, too slow for the summing nodes held on vcmi during pu.
+* An NMOS follower at six times the density-matched current of the shift diode drives vcmi instead.
+XLSP cmshift pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=2 mult=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ 5 uA, not sliced
+XLSN cmshift cmshift cmref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, gm/ID 17, nfet L 1 tt
+XFOL vdd cmshift vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six fingers of XLSN at 30 uA, about 2 kohm
+XFSNK vcmi nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA, not sliced
 XCCM vcmi vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ at least 10 pF at the low capacitor corner
 
 * NMOS SOURCE LINES
@@ -69,7 +76,7 @@ XSCFD vcmfb0 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd
 * The resistor carries a fixed current beside the sliced one, so the fold node keeps its headroom in L.
 XRCN vcn vcn scn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger of XM7, 10 uA
 XRSCN scn vss vss sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 kohm, sets the fold node near 0.4 V for gds of XM3
-XFCN scn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ fixed 10 uA, keeps the fold node near 0.25 V in L
+XFCN scn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=4 mult=4 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ fixed 10 uA, keeps the fold node near 0.25 V in L
 XSCNA vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 1, 2.5 uA
 XSCNB vcn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 2
 XSCNC vcn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 3
@@ -86,7 +93,7 @@ XSBPD vbp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * PMOS CASCODE LINE
 * The resistor carries a fixed current beside the sliced one, as on the NMOS side.
 XRSCP vdd scp vss sky130_fd_pr__res_high_po w=1.41 l=75 $ 17.5 kohm, sets the top drain near VDD - 0.35 V
-XFCP scp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 10 uA, keeps the top drain near VDD - 0.22 V in L
+XFCP scp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 10 uA, keeps the top drain near VDD - 0.22 V in L
 XRCP vcp vcp scp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ one finger of XM11, 10 uA
 XSCPA vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
 XSCPB vcp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
@@ -98,11 +105,11 @@ XSCPD vcp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * No device in the chain or in the replicas is narrower than 1 um, because narrow-width threshold
 * shifts would otherwise change the mirror ratios with temperature.
 XPR1 prd nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/40 of XMN1, about 250 nA
-XPR2 prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode for the nA mirror
+XPR2 prd prd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=11 mult=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode for the nA mirror
 XPR3 vprn prd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/550 of XPR2, about 0.45 nA
 XPR4 vprp prd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XPR3
-XRPRN vprn vprn vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=2 m=200 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 fingers of XMR1, body on its source as in the OTA
-XRPRP vprp vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 m=200 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 fingers of XMR3, body on its source as in the OTA
+XRPRN vprn vprn vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=2 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 fingers of XMR1, body on its source as in the OTA
+XRPRP vprp vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 fingers of XMR3, body on its source as in the OTA
 
 * DECOUPLING
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF against kickback from the floating gates

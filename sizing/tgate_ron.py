@@ -25,6 +25,8 @@ SWITCHES = (
     ("tg_40_80", "tgate", 40, 80, "alternative"),
     ("tg_140_280", "tgate", 140, 280, "C2 and C4 joined, 2.5 pF"),
     ("tg_80_240", "tgate", 80, 240, "alternative"),
+    ("tgb_80_160", "boosted", 80, 160, "C1, nfet gate from clkboost"),
+    ("tgb_100_200", "boosted", 100, 200, "C3 to C6, nfet gate from clkboost"),
     ("nmos_20", "nmos", 20, 0, "vcmi and summing node"),
     ("nmos_10", "nmos", 10, 0, "alternative"),
 )
@@ -32,10 +34,15 @@ LENGTH = 0.15
 PROBE = 1e-3                                        # volts across each switch
 CAPACITANCE = 1e-12
 STEP = 0.05
-SWING = {"tgate": (0.5, 1.3), "nmos": (0.1, 0.9)}
+SWING = {"tgate": (0.5, 1.3), "boosted": (0.5, 1.3), "nmos": (0.1, 0.9)}
+
+# BOOSTED GATE
+# One phase of clkboost loads: the nfet gates of the mid-rail switches in cells/biquad.spice
+DRIVER_LOAD = ((80, 160), (80, 160), (100, 200), (100, 200), (100, 200), (100, 200))
+MIDRAIL = 0.9
 
 FIELDS = ("switch", "role", "wn_um", "wp_um", "l_um", "signal_v", "ron_ohm", "ron_c_ns")
-SUMMARY_FIELDS = ("corner", "switch", "role", "wn_um", "wp_um", "peak_ron_ohm", "peak_at_v",
+SUMMARY_FIELDS = ("corner", "switch", "role", "wn_um", "wp_um", "gate_n_v", "peak_ron_ohm", "peak_at_v",
                   "peak_ron_c_ns", "gate_n_ff", "gate_p_ff")
 
 
@@ -46,7 +53,55 @@ def device(name, drain, gate, source, body, width, model):
             f"l={LENGTH:g} ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
 
 
-def deck(process, vdd, temp):
+def driver_deck(process, vdd, temp):
+    # The switch channels sit at mid-rail, and the level is read over the later half of a 23 ns phase.
+    lines = [f"Boosted gate level at {process} {vdd} V {temp} C",
+             f".lib {MODELS} {process}",
+             f".include {ROOT / 'cells' / 'tgate.spice'}",
+             f".include {ROOT / 'cells' / 'clkbuf.spice'}",
+             f".include {ROOT / 'cells' / 'clkboost.spice'}",
+             f".temp {temp}",
+             f"Vdd vdd 0 {vdd}",
+             f"Vmid mid 0 {MIDRAIL}",
+             f"Vin in_drive 0 pulse(0 {vdd} 1n 200p 200p 23.3n 50n)",
+             "Rin in_drive in 100",
+             "Xbuf vdd 0 in q qb clkbuf drive=18",
+             "Xboost vdd 0 in gn clkboost"]
+    for index, (wn, wp) in enumerate(DRIVER_LOAD):
+        lines.append(f"XT{index} mid mid gn qb vdd 0 tgate wn={wn} wp={wp}")
+    lines += [".control",
+              "set num_threads=1",
+              "option gmin=1e-15",
+              "tran 10p 25n",
+              "let boosted = 99",
+              "meas tran boosted min v(gn) from=12n to=24n",
+              'echo "boosted = $&boosted"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / name.replace(".sp", ".log")).write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        raise RuntimeError(f"ngspice failed on {folder / name}")
+    return log
+
+
+def boosted_level(corner, out):
+    process, vdd, temp = CORNERS[corner]
+    log = run_ngspice(out / "runs" / f"boost_{corner}", "boost.sp", driver_deck(process, vdd, temp))
+    found = re.search(r"^boosted = (\S+)$", log, re.MULTILINE)
+    level = float(found.group(1)) if found else 99
+    if not vdd < level < 3:
+        raise RuntimeError(f"boosted gate level missing or implausible at {corner}: {level}")
+    return level
+
+
+def deck(process, vdd, temp, boosted):
     # Gates start on for the DC sweep, then turn off in the transient to give their charge.
     lines = [f"Switch on-resistance at {process} {vdd} V {temp} C",
              f".lib {MODELS} {process}",
@@ -54,10 +109,11 @@ def deck(process, vdd, temp):
              f"Vdd vdd 0 {vdd}",
              "Vs s 0 0.9"]
     for index, (_, kind, wn, wp, _) in enumerate(SWITCHES):
+        high = boosted if kind == "boosted" else vdd
         lines.append(f"Vprobe{index} s b{index} {PROBE}")
-        lines.append(f"Vgn{index} gn{index} 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)")
+        lines.append(f"Vgn{index} gn{index} 0 pwl(0 {high} 1n {high} 1.2n 0)")
         lines.append(device(f"N{index}", "s", f"gn{index}", f"b{index}", "0", wn, "nfet"))
-        if kind == "tgate":
+        if kind != "nmos":
             lines.append(f"Vgp{index} gp{index} 0 pwl(0 0 1n 0 1.2n {vdd})")
             lines.append(device(f"P{index}", "s", f"gp{index}", f"b{index}", "vdd", wp, "pfet"))
 
@@ -72,7 +128,7 @@ def deck(process, vdd, temp):
     for index, (_, kind, _, _, _) in enumerate(SWITCHES):
         lines.append(f"meas tran charge_n{index} integ i(Vgn{index}) from=0.5n to=3n")
         lines.append(f'echo "charge_n{index} = $&charge_n{index}"')
-        if kind == "tgate":
+        if kind != "nmos":
             lines.append(f"meas tran charge_p{index} integ i(Vgp{index}) from=0.5n to=3n")
             lines.append(f'echo "charge_p{index} = $&charge_p{index}"')
     lines += [".endc", ".end"]
@@ -95,7 +151,7 @@ def read_charges(log):
     figures = dict(re.findall(r"^(charge_[np]\d+) = (\S+)$", log, re.MULTILINE))
     charges = {}
     for index, (_, kind, _, _, _) in enumerate(SWITCHES):
-        for side in ("n", "p") if kind == "tgate" else ("n",):
+        for side in ("n",) if kind == "nmos" else ("n", "p"):
             key = f"charge_{side}{index}"
             try:
                 charges[key] = abs(float(figures[key]))
@@ -106,22 +162,17 @@ def read_charges(log):
 
 def simulate(corner, out):
     process, vdd, temp = CORNERS[corner]
+    boosted = boosted_level(corner, out)
     folder = out / "runs" / f"ron_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ron.txt").unlink(missing_ok=True)
-    (folder / "ron.sp").write_text(deck(process, vdd, temp))
-    result = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        raise RuntimeError(f"ngspice failed at {corner}; see {folder / 'run.log'}")
-
+    log = run_ngspice(folder, "ron.sp", deck(process, vdd, temp, boosted))
     signal, currents = read_currents(folder / "ron.txt")
-    return signal, currents, read_charges(log), vdd
+    return signal, currents, read_charges(log), vdd, boosted
 
 
 def tables(corner, out):
-    signal, currents, charges, vdd = simulate(corner, out)
+    signal, currents, charges, vdd, boosted = simulate(corner, out)
     rows, summary = [], []
     for index, (name, kind, wn, wp, role) in enumerate(SWITCHES):
         low, high = SWING[kind]
@@ -139,12 +190,13 @@ def tables(corner, out):
                          "ron_c_ns": f"{ron * CAPACITANCE * 1e9:.4g}"})
 
         peak = np.argmax(resistance)
+        gate_n = boosted if kind == "boosted" else vdd
         gate_p = charges.get(f"charge_p{index}", 0.0) / vdd
         summary.append({"corner": corner, "switch": name, "role": role, "wn_um": wn, "wp_um": wp,
-                        "peak_ron_ohm": f"{resistance[peak]:.4g}",
+                        "gate_n_v": f"{gate_n:.3f}", "peak_ron_ohm": f"{resistance[peak]:.4g}",
                         "peak_at_v": f"{voltages[peak]:.2f}",
                         "peak_ron_c_ns": f"{resistance[peak] * CAPACITANCE * 1e9:.4g}",
-                        "gate_n_ff": f"{charges[f'charge_n{index}'] / vdd * 1e15:.1f}",
+                        "gate_n_ff": f"{charges[f'charge_n{index}'] / gate_n * 1e15:.1f}",
                         "gate_p_ff": f"{gate_p * 1e15:.1f}"})
 
     with open(out / f"ron_{corner}.csv", "w", newline="") as handle:
@@ -172,10 +224,10 @@ def main():
         for summary in summaries:
             writer.writerows(summary)
 
-    print(f"{'corner':13} {'switch':11} {'peak ohm':>9} {'at V':>5} {'ns/pF':>6} {'Cg n fF':>8} {'Cg p fF':>8}")
+    print(f"{'corner':13} {'switch':11} {'gate V':>6} {'peak ohm':>9} {'at V':>5} {'ns/pF':>6} {'Cg n fF':>8} {'Cg p fF':>8}")
     for summary in summaries:
         for row in summary:
-            print(f"{row['corner']:13} {row['switch']:11} {row['peak_ron_ohm']:>9} {row['peak_at_v']:>5} "
+            print(f"{row['corner']:13} {row['switch']:11} {row['gate_n_v']:>6} {row['peak_ron_ohm']:>9} {row['peak_at_v']:>5} "
                   f"{row['peak_ron_c_ns']:>6} {row['gate_n_ff']:>8} {row['gate_p_ff']:>8}")
 
 
