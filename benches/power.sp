@@ -32,8 +32,8 @@ Cloadn outn 0 1p
 * rst_n is released 12.4 ns into a p1 pulse, later in L because the operating point is solved while
 * the controller outputs still read 0, so the bias starts in its range H state and must settle to L.
 * pu then falls at 1 us (H) or 3.8 us (L), and the average runs over whole clock periods from 2 us
-* after that. The split comes from the drain currents of every PMOS on vdd in the OTAs, the phase
-* buffers and the boost drivers, and the bias is the remainder, so it also holds the leakage of the switches. The kit's pfet
+* after that. The split comes from the drain currents of every PMOS on vdd in the OTAs and the phase
+* buffers, and the bias is the remainder, so it also holds the leakage of the switches. The kit's pfet
 * reports a positive id for current from source to drain.
 .options klu
 .control
@@ -47,11 +47,6 @@ end
 foreach buffer xbuf1 xbuf1d xbuf2 xbuf2d xbufpu xbufrng
   foreach device xa1p xb1p xb2p xc1p xc2p xqp xqbp
     save @m.xdut.{$buffer}.{$device}.msky130_fd_pr__pfet_01v8[id]
-  end
-end
-foreach boost xbst1d xbst2d
-  foreach device xap xqp xd1p xd2p xk1p xep xp1p
-    save @m.xdut.{$boost}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
 if range_l > 0.5
@@ -77,11 +72,6 @@ end
 foreach buffer xbuf1 xbuf1d xbuf2 xbuf2d xbufpu xbufrng
   foreach device xa1p xb1p xb2p xc1p xc2p xqp xqbp
     let clocks = clocks + @m.xdut.{$buffer}.{$device}.msky130_fd_pr__pfet_01v8[id]*v(vdd)
-  end
-end
-foreach boost xbst1d xbst2d
-  foreach device xap xqp xd1p xd2p xk1p xep xp1p
-    let clocks = clocks + @m.xdut.{$boost}.{$device}.msky130_fd_pr__pfet_01v8[id]*v(vdd)
   end
 end
 let rest = supply - ota1 - ota2 - clocks

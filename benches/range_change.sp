@@ -73,7 +73,6 @@ end
 tran 0.2n $&read 0 2n
 
 let window = read - period_end
-let quiet = read - 0.3n
 
 * pu after the change
 let pu_rise = 99
@@ -100,31 +99,41 @@ let cm_worst = 99
 meas tran cm_worst max cm_error from=$&window to=$&read
 
 * floating gates against this circuit's own lines
-* The gates are read in the gap before the next p1 edge, where every switch is open, because each
-* phase edge kicks them by up to 0.2 V through the floating capacitors.
+* As in the start bench, the operating point is read 1.7 ns before p1 and p2 fall, when both
+* integrators are settled, because each phase edge kicks the gates through Cb. The peak over the
+* last clock period is printed beside it.
+let settled_1 = window + period_end/2 - 1.7n
+let settled_2 = window + period_end - 1.7n
 let gate_worst = 0
+let gate_peak = 0
 let gate_missing = 0
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp
-    let gate_error = 99
-    let difference = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbn))
-    meas tran gate_error find difference at=$&quiet
-    if gate_error > 90
-      let gate_missing = 1
-    end
-    if gate_error > gate_worst
-      let gate_worst = gate_error
-    end
+    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbn))
   end
   foreach gate gp_outn gp_outp
-    let gate_error = 99
-    let difference = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbp))
-    meas tran gate_error find difference at=$&quiet
-    if gate_error > 90
+    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbp))
+  end
+end
+foreach ota xota1 xota2
+  foreach gate gn_outn gn_outp gp_outn gp_outp
+    let gate_1 = 99
+    let gate_2 = 99
+    let gate_max = 99
+    meas tran gate_1 find error_{$ota}_{$gate} at=$&settled_1
+    meas tran gate_2 find error_{$ota}_{$gate} at=$&settled_2
+    meas tran gate_max max error_{$ota}_{$gate} from=$&window to=$&read
+    if gate_1 > 90 | gate_2 > 90 | gate_max > 90
       let gate_missing = 1
     end
-    if gate_error > gate_worst
-      let gate_worst = gate_error
+    if gate_1 > gate_worst
+      let gate_worst = gate_1
+    end
+    if gate_2 > gate_worst
+      let gate_worst = gate_2
+    end
+    if gate_max > gate_peak
+      let gate_peak = gate_max
     end
   end
 end
@@ -137,7 +146,9 @@ if pu_ok = 1 & rng_ok = 1
   end
   if gate_missing = 0
     let gate_error_mv = gate_worst*1e3
+    let gate_peak_mv = gate_peak*1e3
     echo "gate_error_mv = $&gate_error_mv"
+    echo "gate_peak_mv = $&gate_peak_mv"
   end
 end
 .endc

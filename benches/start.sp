@@ -11,7 +11,7 @@ Biquad start-up through a 10 us supply ramp, range from range_l
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * SOURCES THAT FOLLOW THE SUPPLY
-* The phases, vcm, rst_n and rng_in scale with v(vdd), so nothing drives a pin above the rail.
+* The phases, vcm, pu and rng scale with v(vdd), so nothing drives a pin above the rail.
 Bp1 p1_scaled 0 V = v(p1)*v(vdd)/{vdd}
 Bp1d p1d_scaled 0 V = v(p1d)*v(vdd)/{vdd}
 Bp2 p2_scaled 0 V = v(p2)*v(vdd)/{vdd}
@@ -24,15 +24,21 @@ Bvcm vcm_drive 0 V = 0.9*v(vdd)/{vdd}
 Rvcm vcm_drive vcm 10
 Rinp vcm_drive inp 500
 Rinn vcm_drive inn 500
-Vrst_step rst_step 0 pwl(0 0 {release} 0 {release + 200p} 1)
-Brst rst_drive 0 V = v(rst_step)*v(vdd)
-Brngin rng_in_drive 0 V = {range_l}*v(vdd)
-Rrst rst_drive rst_n 100
-Rrngin rng_in_drive rng_in 100
 
 * CONTROLLER
+* The logic switches at half of its own ramping supply. The bridges switch at half of the final
+* supply, so they read the phases and rst_n before scaling, which gives the same edges. A bridge on
+* a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V.
 .include benches/ctrl_cosim.inc
-Xctrl p1s rst_n rng_in pu rng ctrl_cosim
+Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
+Vrngin rng_in_drive 0 {range_l*vdd}
+Rrst rst_drive rst_n 100
+Rrngin rng_in_drive rng_in 100
+Xctrl p1 rst_n rng_in pu_logic rng_logic ctrl_cosim
+Bpu pu_drive 0 V = v(pu_logic)*v(vdd)/{vdd}
+Brng rng_drive 0 V = v(rng_logic)*v(vdd)/{vdd}
+Rpu pu_drive pu 100
+Rrng rng_drive rng 100
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu rng biquad
@@ -172,7 +178,11 @@ meas tran vcmi_charge integ drawn from=$&pu_fall to=$&charge_end
 
 echo "reference_nr_v = $&ref_current"
 echo "pu_fall_us = $&pu_fall"
-* A bias that never started leaves every start figure unprinted.
+* A bias that is not within 5% at the read prints bias_us = 999, which fails the row, and leaves the
+* other start figures unprinted.
+if reference_ok = 1 & bias_started = 0
+  echo "bias_us = 999"
+end
 if reference_ok = 1 & pu_ok = 1 & bias_started = 1
   echo "bias_us = $&bias_us"
   if cm_worst < 90

@@ -30,7 +30,8 @@ First review
        C2 is delayed and non-inverting, and no branch crosses the halves.
      - cm_step bench at tt in H and L (`make review`): no tone, 10 mV common-mode step one clock
        after pu, common mode of v1 and of the outputs every clock for 10 us
-     - RESULT_F1
+     - tt, H: 0.3 mV on v1 and 6.9 mV on the outputs at most, no drift. tt, L: 9.5 mV and 6.8 mV,
+       no drift (cm_step.txt). Held.
    * - 2
      - During pu the integrating capacitors were shorted with the summing nodes at vcmi, so 5.3 pC
        had to flow through vcmi at release and the outputs were still 270 mV low at the read in L.
@@ -39,7 +40,11 @@ First review
        operating charge. Cc is precharged to vcm - vcmfb0 and cmc is held at vcmfb0.
      - start bench at ss_cold, ss_hot and ff_hot in both ranges, printing the voltage across CA and CB
        at the release edge and the charge drawn from vcmi after it (`make review`)
-     - RESULT_F2
+     - CA and CB carry 0.18 V to 0.71 V at the release, the operating charge vcm - vcmi of each
+       corner. The charge drawn from vcmi in the following microsecond, which includes the normal
+       sampling of 20 (H) or 5 (L) clock periods, is 0.3 pC to 4.2 pC. startup_cm holds except at
+       ss_cold in L (51.0 mV against 50 mV), where the lines and vcmi are still settling when pu falls
+       (start.txt). Listed.
    * - 3
      - Settling in H at the slow corner with high capacitors took 20.1 ns before switches, with α of
        0.57 on the PMOS sources.
@@ -48,7 +53,10 @@ First review
        NMOS gates, switch Ron·C well under the time constant.
      - settle bench at ss_hot and ss_cold, printing t_ns and the fitted time constant; on-resistance
        tables at every corner (`python3 sizing/tgate_ron.py`)
-     - RESULT_F3
+     - t_ns in H: 22.5 at ss_hot (tau 2.70 ns) and 22.4 at ss_cold (tau 2.84 ns), so settle_h misses
+       at both slow corners; 17.0 at tt and 13.4 at ff_hot. The sized gates give Ron·C of 0.27 ns at
+       ss_hot (ota.txt, build/sizing/ron_summary.csv). Two attempts recorded in the note on settling at
+       the slow corners. Listed.
    * - 4
      - The gain read at 0 Hz misses the boost, because Cb is open there.
      - Blocks ota_gain, ota_gain_mismatch
@@ -56,14 +64,18 @@ First review
        folded-cascode operational amplifier", Section 3, equation (6)). The 0 Hz gain is printed
        beside it and kept above 55 dB too.
      - ota_ac at every corner, printing dc_gain_db, gain_0hz_db and fp_hz (`make review`)
-     - RESULT_F4
+     - Plateau 68.1 dB (ff_hot, H) to 75.5 dB; 0 Hz gain 61.1 dB to 67.6 dB; fp 9.8 Hz to 17.4 Hz.
+       The 8 mismatch samples at tt give 72.1 dB to 73.0 dB in H and 74.5 dB to 75.4 dB in L
+       (ota.txt, ota_mismatch.txt). Held.
    * - 5
      - With equal scaling v1 swings 1.43 times the output, past the top stack of OTA 1 at 1.62 V.
      - Degrades filter_thd at the slow corners
      - Integrator 1 scaled up (C3 = 7 units, CA = 23 units).
      - tone at ss_hot and ss_cold, printing the v1 crest per side and the least VSD of OTA 1's top
        devices (`make review`)
-     - RESULT_F5
+     - v1 crest 1.20 V at ss_hot, least top-stack VSD 0.094 V (the cascode), THD -74.0 dBc.
+       At ss_cold the crest is 1.38 V with 0.10 V left, THD -25.7 dBc, where the switches and the
+       unsettled lines of finding 11 also act (filter.txt). Held at ss_hot, listed at ss_cold.
    * - 6
      - With vcmi at 0.3 VDD the pair's source would sit above the rail at ss_cold and the tail would
        keep 40 mV.
@@ -71,7 +83,8 @@ First review
      - vcmi comes from a replica of the pair and tail (VDD minus the tail drop minus the pair's VSG),
        decoupled by a 10 pF MIM.
      - ota_op at every corner, printing tail VSD, pair VSG and tail current (`make review`)
-     - RESULT_F6
+     - Tail VSD 0.214 V (ss_cold) to 0.379 V (ff_hot), pair VSG 0.886 V to 1.113 V, tail current
+       193 uA to 413 uA (ota.txt). Held.
    * - 7
      - A cut-off pseudo-resistor (1e13 to 1e14 Ω) lets gmin and junction leakage at 85 C walk the
        floating gates by hundreds of millivolts.
@@ -80,7 +93,8 @@ First review
        every corner, with their bodies on their own line. gmin 1e-15. Every bench that starts from an
        operating point withholds its figures if a gate sits more than 1 mV from its line.
      - ota_op at every corner with gmin 1e-15 and with 1e-12 (`make review`)
-     - RESULT_F7
+     - The gates sit at most 1.7e-5 mV from their lines with gmin 1e-15 and at most 0.062 mV with
+       1e-12 at every corner (ota.txt). Held.
    * - 8
      - Each floating gate carries kT/C of its own below fp, which from 10 Hz adds about 350 uV at the
        input at ff_hot.
@@ -88,27 +102,29 @@ First review
      - fp stays under 50 Hz and the band starts at 1 kHz. The noise bench prints the floating-gate
        term on its own.
      - noise at ff_hot, listing each term and the band edges (`make review`)
-     - RESULT_F8
+     - ff_hot: OTA 1 92.8 uV, OTA 2 70.0 uV, floating gates 8.5 uV, kT/C 86.8 uV, total 145.3 uV
+       from 1 kHz to 1 MHz; fp 16.3 Hz (ota.txt). Held, with 3% margin.
    * - 9
      - A start bench that read its last sample and compared the run with itself passed a bias that
        never started.
      - Blocks the meaning of startup_bias, startup_cm, startup_gates
      - The reference current comes from a separate bias instance held on its running branch and checked
-       against the beta-multiplier relation. The rows read the worst error over the last clock period
-       before the read, against that verified bias.
+       against the beta-multiplier relation. The rows read the worst common-mode error over the last
+       clock period before the read, and the gates at its two settled instants, against that bias.
      - Planted fault tests/faults/dead_startup.patch (XSTART's gate tied to vss) must fail
        startup_bias at every corner and range (signoff's faults check in CI)
-     - RESULT_F9
+     - With the patch applied to a copy, the start bench at tt in H (`signoff sim`) FAULT_RESULT.
+       The faults check of `signoff run` covers every corner and range in CI.
    * - 10
      - A synchroniser that resets to H stretches pu to 1.2 us in L, and a release on a clock edge
        races.
      - Degrades startup_cm in L
      - The synchroniser and rng reset to L. Benches release rst_n between clock edges.
-     - Controller scratch deck (pu width in cycles for both values of rng_in held through reset); the
+     - start bench, which prints pu_fall_us, and range_change, which prints pu_cycles; the
        self-checking controller bench comes with the logic's own bench
-     - pu lasts 4 cycles after a reset in L and 18 after a reset in H (scratch ngspice deck with
-       d_cosim, both clock periods). The self-checking bench is not built yet and is listed in
-       signoff/pending.
+     - pu falls 4 clocks after the release in L (10.8 us) and 18 in H (11.0 us, two synchroniser
+       cycles and the count of 16) at every corner (start.txt). The self-checking bench is not built
+       yet and is listed.
    * - 11
      - No plain transmission gate conducts near 0.9 V at ss_cold (80 kΩ for 10/20 um), because the two
        thresholds add up to more than 1.62 V.
@@ -117,21 +133,27 @@ First review
        review, case 2). The rows stay in CI at ss_cold and are recorded attempt by attempt.
      - On-resistance table of the sized gates at every corner and crossing; tone and settle at ss_cold
        (`make review`)
-     - RESULT_F11
+     - Attempt 1 (plain gates, 80/160): 9.96 kΩ at 0.9 V at ss_cold, tone +0.60 dB and -25.7 dBc
+       (filter.txt). Attempt 2 (boosted nfet gates, second review case 2): 159 Ω, tone -0.33 dB and
+       -39.7 dBc at ss_cold, not adopted. A probed run of that tone showed the floating gates 160 mV to
+       190 mV from their lines after pu, because the lines and vcmi were still settling when pu fell.
+       Listed.
    * - 12
      - A CMFB phase-margin probe at cmc sees no crossover, because the loop through the summing nodes
        and floating gates is stronger than the CMFB slice.
      - Blocks pm_cmfb
      - The common-mode loop is broken at the outputs.
      - loop bench printing pm_cmfb_deg from the output break beside pm_cmfb_cmc_deg from a cmc break
-     - RESULT_F12
+     - Output break: pm_cmfb 81.3° to 82.5° in both ranges. cmc break: no crossover at any corner
+       (pm_cmfb_cmc_deg = -999, loop gain peaks at -0.3 dB to -3.3 dB) (ota.txt). Held.
    * - 13
      - Switches sized for a slow corner need several times the planned gate capacitance, and the
        settling fix adds OTA current.
      - Degrades power_h margin
      - Budget 0.35 mW of clock buffers and 1.1 mW for each OTA.
      - power bench at tt in both ranges, split by supply branch
-     - RESULT_F13
+     - tt, H: 2.66 mW, of which OTA 1 1.05 mW, OTA 2 1.04 mW, phase buffers 0.30 mW, bias and
+       the rest 0.28 mW. tt, L: 0.79 mW (filter.txt). Held.
 
 Second review
 -------------
@@ -159,17 +181,24 @@ Second review
        the rows out of reach while a boosted gate drive could meet them.
      - A boosted NMOS gate drive for the mid-rail switches, within the 1.98 V rating.
      - On-resistance table of the boosted gate; tone at tt and ss_cold with it
-     - RESULT_C2
+     - The case held: plain gates give 9.96 kΩ at ss_cold. The boosted driver (cells/clkboost.spice)
+       gives 159 Ω and moves the ss_cold gain to -0.33 dB, but the THD stays at -39.7 dBc and the
+       output common-mode kicks at tt grow from 14 mV to 46 mV, so it is not in the parent yet.
+       Still open, listed.
    * - 3
      - A change of rng_in to L before the clock slows gives a pu of 4 cycles at 20 MHz (0.2 us).
      - The controller counts 16 cycles after every range change and 4 only after a reset in L.
        vcmi no longer moves with the range.
      - range_change bench (H to L at 20 MHz, clock slowed 1 us later, read 2 us after that), project
        rows range_change_cm and range_change_gates
-     - RESULT_C3
+     - The case held for the plan's controller. pu now lasts 16 cycles after the change at every corner.
+       cm_error_mv 10.1 to 35.3 (met); gate_error_mv 3.1 to 9.2, except 16.0 at ss_cold (filter.txt).
+       Fixed, with range_change_gates at ss_cold listed.
    * - 4
      - The start rows could pass while pu still held the nodes they measure.
      - rst_n is released a little after the ramp, and the start bench withholds its figures unless pu
        has been low for at least one full clock period before the read window.
      - start bench at every corner in both ranges
-     - RESULT_C4
+     - The case held for the plan's bench. rst_n is released 112.4 ns after the ramp, pu falls at
+       11.0 us (H) and 10.8 us (L), and no start figure is printed unless pu was low for a full clock
+       before the window (start.txt). Fixed.

@@ -1,5 +1,7 @@
 """Process, supply and temperature of the locked corners and of the crossings run outside CI."""
 
+import os
+
 LOCKED = {
     "tt": ("tt", 1.80, 27),
     "ss_cold": ("ss", 1.62, -40),
@@ -17,4 +19,5 @@ CROSSINGS = {
 
 ALL = {**LOCKED, **CROSSINGS}
 
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                      "libs.tech", "combined", "sky130.lib.spice")

@@ -30,6 +30,8 @@ The same scratch run now holds the output common mode at -15.3 mV to -16.1 mV fr
 
 The figures after the change are from `signoff sim signoff/biquad.toml range_change --corner tt --at range_l=0` and `signoff sim signoff/biquad.toml start --corner tt --at range_l=1`.
 
-## Still open
+## Start in range L
 
-The start bench in range L (a scratch copy of benches/start.sp run to 26 us, tt, schematic) shows the same mechanism after the supply ramp. vcmi lags the ramp and is still 30 mV below its final value when pu falls at 10.8 us, so the common mode of v1 settles at -167 mV and the output common mode at +20 mV by 20 us. It does not run away, but the figures read at 24 us (cm_error_mv = 53.7, gate_error_mv = 16.4) are worse than those at the bench's own read at 12 us (29.4 and 9.6). The cm_step bench in L run for 20 us after the step (scratch copy, tt) holds v1 at -19.5 mV and the outputs at +8.5 mV with no drift. The cause is the output resistance of the vcmi replica (about 22 kohm with XRD), which a stronger vcmi driver would remove.
+The start bench in range L (a scratch copy of benches/start.sp run to 26 us, tt, schematic) showed the same mechanism after the supply ramp. vcmi lagged the ramp and was still 30 mV below its final value when pu fell at 10.8 us, so the common mode of v1 settled at -167 mV and the output common mode at +20 mV by 20 us. It did not run away, but the figures read at 24 us (cm_error_mv = 53.7, gate_error_mv = 16.4) were worse than those at the bench's own read at 12 us (29.4 and 9.6). The cause was the output resistance of the vcmi replica, about 22 kohm with XRD.
+
+vcmi is now driven by an NMOS follower (XFOL, 30 uA) from a level-shifted copy of the replica (XLSN at 5 uA), which lowers the output resistance to about 2 kohm. With it, `signoff sim signoff/biquad.toml start --corner tt --at range_l=1` prints cm_error_mv = 18.5 and gate_error_mv = 1.2, and power in L at tt stays at 0.79 mW (power bench). The longer scratch run to 24 us was not repeated with the follower.

@@ -24,8 +24,13 @@ The estimate counts the in-band white noise twice, so it errs high. It also leav
 
 ## Fix
 
-None yet. The options we see are:
+The input pair was shortened from L 0.5 um to L 0.35 um at the same width for settling (second attempt in the note on settling at the slow corners). That lowers Cp, and with it the referral factor. The noise bench of the review runs (`make review`, build/review/ota.txt, schematic, range H) now prints:
 
-- Lower Cp. The pair's gate area and the series path through the floating capacitors set it, so a smaller pair at a higher gm/ID, or a smaller Cb on the PMOS gates, reduces the referral factor directly.
-- Scale every capacitor of the filter up together, which lowers both kT/C and the referral factor at the cost of settling and power.
-- Lengthen XM3 to XM6 to reduce the flicker part, which is the smaller share.
+| Corner | cp_ff | ota1_uv | ota2_uv | gates_uv | ktc_uv | input_uv |
+|---|---|---|---|---|---|---|
+| tt | 760 | 79.7 | 62.5 | 5.8 | 74.2 | 125.7 |
+| ss_cold | 781 | 67.0 | 54.4 | 4.4 | 61.4 | 106.0 |
+| ss_hot | 738 | 79.7 | 63.5 | 4.2 | 76.1 | 127.2 |
+| ff_hot | 754 | 92.8 | 70.0 | 8.5 | 86.8 | 145.3 |
+
+The row is met at every corner, with 3% margin at ff_hot. Further options, if the margin is needed, are a smaller Cb on the PMOS gates or scaling every capacitor of the filter up together, which lowers both kT/C and the referral factor at the cost of settling and power.

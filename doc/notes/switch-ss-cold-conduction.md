@@ -26,26 +26,48 @@ None with a plain transmission gate. We size the switches for ss_hot and keep th
 
 ## Second attempt: boosted nfet gates
 
-We now drive the nfet gates of the six mid-rail transmission gates of each delayed phase (XS1 to XS6) from a boosted driver, cells/clkboost.spice, one for p1d and one for p2d. The pfet gates stay on the clkbuf's qb. The driver first charges its output gn to vdd through a pfet (XMP) from its own precharge inverter, and a delayed kick then lifts the bottom plate of a 0.30 pF MIM capacitor (XCB), which raises gn above vdd by charge sharing with the switch gates. At turn-off the kick falls first and a cascoded pull-down then holds gn at 0. The boost is a fixed fraction of vdd, and XMP's drain junction leaks back into q at hot, so the gate level stays within the rating at 1.98 V.
+We drew a boosted driver, cells/clkboost.spice, for the nfet gates of the six mid-rail transmission gates of each delayed phase (XS1 to XS6), one for p1d and one for p2d, with the pfet gates left on the clkbuf's qb. The driver first charges its output gn to vdd through a pfet (XMP) from its own precharge inverter, and a delayed kick then lifts the bottom plate of a 0.30 pF MIM capacitor (XCB), which raises gn above vdd by charge sharing with the switch gates. At turn-off the kick falls first and a cascoded pull-down then holds gn at 0. The boost is a fixed fraction of vdd, so the gate stays within the device rating at 1.98 V.
 
-The figures below come from a transient of one driver with its six switches, the clkbuf on p1d and the switch channels held at 0.5 V and at 1.3 V (scratch bench tb.sh in /work/runs/switch/boost). The switch figure is the boosted level minus 0.5 V, the worst gate-source voltage over the signal range.
+The boosted gate level and the on-resistance it gives come from `python3 sizing/tgate_ron.py` (build/sizing/ron_summary.csv, columns gate_n_v and peak_ron_ohm), which drives one clkboost with its six switch gates at each corner:
 
-| Corner | gn, channels at 0.5 V | gn, channels at 1.3 V | Switch VGS, worst | XMP, XMC, XMD worst | Driver power |
-|---|---|---|---|---|---|
-| tt | 2.17 V | 2.23 V | 1.67 V | 1.85 V | 145 µW |
-| ss_cold | 2.00 V | 2.12 V | 1.50 V | 1.67 V | 111 µW |
-| ss_hot | 1.95 V | 2.03 V | 1.45 V | 1.67 V | 115 µW |
-| ff_hot | 2.33 V | 2.35 V | 1.85 V | 2.03 V | 198 µW |
-| ff, 1.98 V, -40 C | 2.39 V | 2.42 V | 1.92 V | 2.02 V | 182 µW |
-| tt, 1.98 V | 2.37 V | 2.40 V | 1.90 V | 2.03 V | 182 µW |
+| Corner | Boosted gate | Peak Ron, 80/160 | Peak Ron, plain gate |
+|---|---|---|---|
+| tt | 2.15 V | 36 Ω | 133 Ω |
+| ss_cold | 2.00 V | 159 Ω | 9.96 kΩ |
+| ss_hot | 1.92 V | 64 Ω | 272 Ω |
+| ff_hot | 2.21 V | 23 Ω | 35 Ω |
+| ff, 1.98 V, -40 C | 2.39 V | 13 Ω | 71 Ω |
 
-The devices on the boosted node stay within 1.98 V apart from XMD, whose gate overshoots the 1.98 V rail by 0.05 V for about 50 ps at the 1.98 V corners. The driver's logic nodes overshoot the rail by up to 0.14 V (d2, ff_hot) in the same way. The nfet gate reaches half of vdd 50 ps to 180 ps after qb, and falls between 100 ps before and 20 ps after qb rises.
+With both drivers in the parent, `signoff sim signoff/biquad.toml BENCH --corner C` on the schematic gave:
 
-With the boosted drivers in a scratch copy of the parent, the 250 kHz tone gives:
+| Bench, corner | Plain gates | Boosted gates |
+|---|---|---|
+| tone tt, gain and THD | 0.09 dB, -81.8 dBc | 0.09 dB, -91.3 dBc |
+| tone ss_cold, gain and THD | +0.60 dB, -25.7 dBc | -0.33 dB, -39.7 dBc |
+| power tt, H and L | 2.66 mW, 0.79 mW | 2.87 mW, 0.85 mW |
+| start tt, cm_error_mv in H and L | 13.6, 18.5 | 45.0, 46.6 (runs voided by the bridge fault of the note on the start bench, figures read from their logs) |
+| range_change tt, cm_error_mv | 18.2 | 46.4 |
 
-| Corner | Gain | THD | v1 crest | OTA 1 top stack, least VSD |
-|---|---|---|---|---|
-| tt | 0.091 dB | -91.3 dBc | 1.15 V | 0.276 V |
-| ss_cold | -0.33 dB | -39.7 dBc | 1.38 V | 0.099 V |
+The switches now conduct at ss_cold, and the gain there is within 0.5 dB. Two things kept the driver out of the parent:
 
-The gain at ss_cold is now within 0.5 dB, so the switches conduct. The THD row still fails there. At 1.62 V and -40 C the positive peak of v1 reaches 1.38 V and leaves 0.1 V across the top pfet source and cascode of OTA 1, so the first integrator clips. The limit at ss_cold has moved from the switches to the output swing of OTA 1.
+- The THD at ss_cold still fails. At 1.62 V and -40 C the positive crest of v1 reaches 1.38 V, as it does with plain gates, and leaves 0.1 V across the top pfet source and cascode of OTA 1, so the first integrator clips. The limit at ss_cold moves from the switches to the output swing of OTA 1.
+- With the boost the output common mode kicks by up to 46 mV at the phase edges at tt, against 14 mV to 18 mV with plain gates, close to the 50 mV of startup_cm and range_change_cm. The nfet gate now swings 2.15 V against the pfet's 1.8 V. We have not yet separated the injected channel charge from the overlap coupling of the larger swing.
+
+XMP has its well on q rather than on gn, so its drain junction is forward biased by up to 0.45 V while gn is boosted. That must also be settled before the driver is used.
+
+The driver stays in cells/ for the next attempt, which must balance the injected charge, keep the start bench free of rejected steps around controller events, and give OTA 1 more headroom at ss_cold.
+
+## Bias lines at the release of pu
+
+A copy of the tone bench that also saved the bias lines, the summing nodes and the floating gates of OTA 1 was run at ss_cold with the boosted drivers (`signoff sim signoff/biquad.toml tone --corner ss_cold`, schematic). It shows a second cause beside the switches.
+
+| Time | pu | vcmi | vbp | vbn | sum1p | gp_outp | gn_outp | cmc1 |
+|---|---|---|---|---|---|---|---|---|
+| 0 (operating point) | 0 | 0.292 | 0.424 | 0.806 | 0.658 | 0.726 | 0.639 | 0.567 |
+| 0.05 us | 1 | 0.604 | 0.696 | 0.671 | 0.683 | 0.692 | 0.667 | 0.721 |
+| 0.99 us | 1 | 0.436 | 0.413 | 0.788 | 0.444 | 0.412 | 0.780 | 0.861 |
+| 19 us | 0 | 0.290 | 0.424 | 0.806 | 0.267 | 0.262 | 0.616 | 1.072 |
+
+All switches are open in the operating point, so the summing nodes and gates start where leakage puts them. When pu rises, the pu switches dump that charge onto vcmi and the gate lines, which are driven at the range-L currents while the synchroniser still holds rng in L. vcmi is still 146 mV above its final value when pu falls at 1.0 us. The summing nodes then follow vcmi down, and the floating gates follow them through Cb, so the gates end 160 mV (PMOS) and 190 mV (NMOS) below their lines. The CMFB of OTA 1 absorbs that with cmc1 at 1.07 V against 0.81 V, and the common mode of v1 settles near 1.14 V, which is why v1 reaches 1.38 V.
+
+The start bench shows a milder form of the same thing at ss_cold (startup_gates 45.5 mV in H), and the range_change bench shows it at 16 mV. A probe with twice the vcmi sink current (60 uA, plain gates) brought vcmi to within 14 mV at the release but left vbn 26 mV short, and the tone at ss_cold became worse (+1.04 dB, -23.8 dBc), so that change was not kept. The next attempt must settle vcmi, vbn and vbp within pu at ss_cold, for example with class-AB line drivers, before the switch question can be judged on its own.
