@@ -50,11 +50,11 @@ XSCM cmref nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58
 
 * VCMI FOLLOWER
 * The replica alone has about 22 kohm behind it, too slow for the summing nodes held on vcmi during pu.
-* An NMOS follower at six times the density-matched current of the shift diode drives vcmi instead.
+* An NMOS follower at twelve times the density-matched current of the shift diode drives vcmi instead.
 XLSP cmshift pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 m=2 mult=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ 5 uA, not sliced
 XLSN cmshift cmshift cmref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, gm/ID 17, nfet L 1 tt
-XFOL vdd cmshift vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six fingers of XLSN at 30 uA, about 2 kohm
-XFSNK vcmi nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA, not sliced
+XFOL vdd cmshift vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve fingers of XLSN at 60 uA, about 1 kohm
+XFSNK vcmi nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 uA, not sliced, sinks the charge that pu dumps on vcmi within pu at ss_cold
 XCCM vcmi vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ at least 10 pF at the low capacitor corner
 
 * NMOS SOURCE LINES

@@ -98,7 +98,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 
 | Folder | Holds |
 |---|---|
-| cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py |
+| cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted switch driver of the second attempt at ss_cold, not yet in the parent |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller |
 | sizing/ | gm/ID and switch on-resistance sweeps, written to build/sizing/ |
