@@ -45,7 +45,7 @@ pending:
 # DESIGN-REVIEW RUNS
 # Every bench at the four corners on the schematic, the common-mode step in both ranges, and the
 # mismatch samples of the OTA gain and the filter offset at tt.
-# Outside CI: about an hour of CPU. Logs land in build/review/.
+# Outside CI: about 20 minutes on 8 cores, set-up and build included. Logs land in build/review/.
 review: setup build
 	mkdir -p build/review
 	signoff sim $(CONFIG) cm_step --corner tt --at range_l=0,1 2>&1 | tee build/review/cm_step.txt

@@ -30,8 +30,9 @@ First review
        C2 is delayed and non-inverting, and no branch crosses the halves.
      - cm_step bench at tt in H and L (`make review`): no tone, 10 mV common-mode step one clock
        after pu, common mode of v1 and of the outputs every clock for 10 us
-     - tt, H: 0.3 mV on v1 and 6.9 mV on the outputs at most, no drift. tt, L: 9.5 mV and 6.8 mV,
-       no drift (cm_step.txt). Held.
+     - Over the last microsecond, tt, H: 10.5 mV on v1 and 8.4 mV on the outputs; tt, L: 9.5 mV and
+       6.8 mV. Both settle within 20 clocks of the step and then hold to 0.1 mV, no drift
+       (cm_step.txt). Held.
    * - 2
      - During pu the integrating capacitors were shorted with the summing nodes at vcmi, so 5.3 pC
        had to flow through vcmi at release and the outputs were still 270 mV low at the read in L.
@@ -42,9 +43,9 @@ First review
        at the release edge and the charge drawn from vcmi after it (`make review`)
      - CA and CB carry 0.18 V to 0.71 V at the release, the operating charge vcm - vcmi of each
        corner. The charge drawn from vcmi in the following microsecond, which includes the normal
-       sampling of 20 (H) or 5 (L) clock periods, is 0.3 pC to 4.2 pC. startup_cm holds except at
-       ss_cold in L (51.0 mV against 50 mV), where the lines and vcmi are still settling when pu falls
-       (start.txt). Listed.
+       sampling of 20 (H) or 5 (L) clock periods, is 0.3 pC to 3.0 pC. startup_cm holds except at
+       ss_cold in L (53.8 mV against 50 mV), where vbn is still settling when pu falls and the mid-rail
+       CMFB switches barely conduct (start.txt). Listed.
    * - 3
      - Settling in H at the slow corner with high capacitors took 20.1 ns before switches, with α of
        0.57 on the PMOS sources.
@@ -73,9 +74,9 @@ First review
      - Integrator 1 scaled up (C3 = 7 units, CA = 23 units).
      - tone at ss_hot and ss_cold, printing the v1 crest per side and the least VSD of OTA 1's top
        devices (`make review`)
-     - v1 crest 1.20 V at ss_hot, least top-stack VSD 0.094 V (the cascode), THD -74.0 dBc.
-       At ss_cold the crest is 1.38 V with 0.10 V left, THD -25.7 dBc, where the switches and the
-       unsettled lines of finding 11 also act (filter.txt). Held at ss_hot, listed at ss_cold.
+     - v1 crest 1.15 V at ss_hot, least top-stack VSD 0.125 V (the cascode), THD -79.6 dBc.
+       At ss_cold the crest is 1.20 V with 0.18 V left, and the THD of -23.8 dBc there comes from
+       the switches of finding 11 (filter.txt). Held at ss_hot, listed at ss_cold.
    * - 6
      - With vcmi at 0.3 VDD the pair's source would sit above the rail at ss_cold and the tail would
        keep 40 mV.
@@ -113,7 +114,7 @@ First review
        clock period before the read, and the gates at its two settled instants, against that bias.
      - Planted fault tests/faults/dead_startup.patch (XSTART's gate tied to vss) must fail
        startup_bias at every corner and range (signoff's faults check in CI)
-     - With the patch applied to a copy, the start bench at tt in H (`signoff sim`) FAULT_RESULT.
+     - With the patch applied to a copy, the start bench at tt in H (`signoff sim`) prints bias_us = 999, and startup_bias fails.
        The faults check of `signoff run` covers every corner and range in CI.
    * - 10
      - A synchroniser that resets to H stretches pu to 1.2 us in L, and a release on a clock edge
@@ -133,8 +134,8 @@ First review
        review, case 2). The rows stay in CI at ss_cold and are recorded attempt by attempt.
      - On-resistance table of the sized gates at every corner and crossing; tone and settle at ss_cold
        (`make review`)
-     - Attempt 1 (plain gates, 80/160): 9.96 kΩ at 0.9 V at ss_cold, tone +0.60 dB and -25.7 dBc
-       (filter.txt). Attempt 2 (boosted nfet gates, second review case 2): 159 Ω, tone -0.33 dB and
+     - Attempt 1 (plain gates, 80/160): 9.96 kΩ at 0.9 V at ss_cold, tone +1.04 dB and -23.8 dBc
+       (filter.txt; +0.60 dB and -25.7 dBc before the stiffer vcmi follower). Attempt 2 (boosted nfet gates, second review case 2): 159 Ω, tone -0.33 dB and
        -39.7 dBc at ss_cold, not adopted. A probed run of that tone showed the floating gates 160 mV to
        190 mV from their lines after pu, because the lines and vcmi were still settling when pu fell.
        Listed.
@@ -152,8 +153,8 @@ First review
      - Degrades power_h margin
      - Budget 0.35 mW of clock buffers and 1.1 mW for each OTA.
      - power bench at tt in both ranges, split by supply branch
-     - tt, H: 2.66 mW, of which OTA 1 1.05 mW, OTA 2 1.04 mW, phase buffers 0.30 mW, bias and
-       the rest 0.28 mW. tt, L: 0.79 mW (filter.txt). Held.
+     - tt, H: 2.69 mW, of which OTA 1 1.03 mW, OTA 2 1.04 mW, phase buffers 0.30 mW, bias and
+       the rest 0.33 mW. tt, L: 0.84 mW (filter.txt). Held.
 
 Second review
 -------------
@@ -192,8 +193,8 @@ Second review
      - range_change bench (H to L at 20 MHz, clock slowed 1 us later, read 2 us after that), project
        rows range_change_cm and range_change_gates
      - The case held for the plan's controller. pu now lasts 16 cycles after the change at every corner.
-       cm_error_mv 10.1 to 35.3 (met); gate_error_mv 3.1 to 9.2, except 16.0 at ss_cold (filter.txt).
-       Fixed, with range_change_gates at ss_cold listed.
+       cm_error_mv 10.3 to 21.7 and gate_error_mv 3.1 to 8.5 at the four corners, both met
+       (filter.txt). Fixed.
    * - 4
      - The start rows could pass while pu still held the nodes they measure.
      - rst_n is released a little after the ramp, and the start bench withholds its figures unless pu

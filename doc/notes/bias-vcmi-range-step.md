@@ -35,3 +35,9 @@ The figures after the change are from `signoff sim signoff/biquad.toml range_cha
 The start bench in range L (a scratch copy of benches/start.sp run to 26 us, tt, schematic) showed the same mechanism after the supply ramp. vcmi lagged the ramp and was still 30 mV below its final value when pu fell at 10.8 us, so the common mode of v1 settled at -167 mV and the output common mode at +20 mV by 20 us. It did not run away, but the figures read at 24 us (cm_error_mv = 53.7, gate_error_mv = 16.4) were worse than those at the bench's own read at 12 us (29.4 and 9.6). The cause was the output resistance of the vcmi replica, about 22 kohm with XRD.
 
 vcmi is now driven by an NMOS follower (XFOL, 30 uA) from a level-shifted copy of the replica (XLSN at 5 uA), which lowers the output resistance to about 2 kohm. With it, `signoff sim signoff/biquad.toml start --corner tt --at range_l=1` prints cm_error_mv = 18.5 and gate_error_mv = 1.2, and power in L at tt stays at 0.79 mW (power bench). The longer scratch run to 24 us was not repeated with the follower.
+
+## Charge dumped on vcmi at the release of pu
+
+At ss_cold the start bench still read startup_gates 45.5 mV in range H with the 30 uA follower. All switches are open in the operating point, so the summing nodes start where leakage puts them, and when pu rises the pu switches dump that charge onto vcmi. A 30 uA sink could not take it away within pu at ss_cold: a probed tone run there showed vcmi 146 mV above its final value at the release (the note on mid-rail switches at ss_cold).
+
+The follower (XFOL) and its sink (XFSNK) now run at 60 uA, which brings vcmi within 14 mV of its final value at the release in the same probe and lowers the follower's output resistance to about 1 kohm. `make review` on the schematic gave startup_gates at ss_cold of 19.8 mV in H (45.5 mV before) and 27.8 mV in L (30.4 mV), 4.0 mV at ss_hot in H (23.3 mV), and range_change gate_error_mv of at most 8.5 mV at the four corners (16.0 mV at ss_cold before). Power in L at tt rose from 0.79 mW to 0.84 mW against 0.9 mW (power bench). startup_cm at ss_cold in L moved from 51.0 mV to 53.8 mV and still misses; the cause there is vbn, which the sink does not touch.

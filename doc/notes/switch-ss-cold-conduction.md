@@ -70,4 +70,17 @@ A copy of the tone bench that also saved the bias lines, the summing nodes and t
 
 All switches are open in the operating point, so the summing nodes and gates start where leakage puts them. When pu rises, the pu switches dump that charge onto vcmi and the gate lines, which are driven at the range-L currents while the synchroniser still holds rng in L. vcmi is still 146 mV above its final value when pu falls at 1.0 us. The summing nodes then follow vcmi down, and the floating gates follow them through Cb, so the gates end 160 mV (PMOS) and 190 mV (NMOS) below their lines. The CMFB of OTA 1 absorbs that with cmc1 at 1.07 V against 0.81 V, and the common mode of v1 settles near 1.14 V, which is why v1 reaches 1.38 V.
 
-The start bench shows a milder form of the same thing at ss_cold (startup_gates 45.5 mV in H), and the range_change bench shows it at 16 mV. A probe with twice the vcmi sink current (60 uA, plain gates) brought vcmi to within 14 mV at the release but left vbn 26 mV short, and the tone at ss_cold became worse (+1.04 dB, -23.8 dBc), so that change was not kept. The next attempt must settle vcmi, vbn and vbp within pu at ss_cold, for example with class-AB line drivers, before the switch question can be judged on its own.
+The start bench showed a milder form of the same thing at ss_cold (startup_gates 45.5 mV in H), and the range_change bench showed it at 16 mV. A probe with twice the vcmi sink current (60 uA, plain gates) brought vcmi to within 14 mV at the release but left vbn 26 mV short.
+
+That change is now in the bias (XFOL and XFSNK at 60 uA, the note on the vcmi range step), for what it does to the start and range-change rows. `make review` on the schematic gave, with plain gates:
+
+| Bench, corner | vcmi sink 30 uA | vcmi sink 60 uA |
+|---|---|---|
+| start ss_cold H, cm_error_mv and gate_error_mv | 22.3, 45.5 | 21.0, 19.8 |
+| start ss_cold L, cm_error_mv and gate_error_mv | 51.0, 30.4 | 53.8, 27.8 |
+| start ss_hot H, gate_error_mv | 23.3 | 4.0 |
+| range_change, worst gate_error_mv of four corners | 16.0 (ss_cold) | 8.5 (ss_hot) |
+| tone ss_cold, gain and THD | +0.60 dB, -25.7 dBc | +1.04 dB, -23.8 dBc |
+| tone ss_cold, v1 crest and least top-stack VSD of OTA 1 | 1.38 V, 0.10 V | 1.20 V, 0.18 V |
+
+With vcmi settled, v1 no longer climbs to 1.38 V at ss_cold and OTA 1 keeps its headroom, so what is left of the tone's miss there is the switches themselves. The start rows at ss_cold in L still miss: vbn, driven at a quarter of its H current, is still settling when pu falls, and the CMFB's own mid-rail switches barely conduct. The next attempt must settle vbn and vbp within pu at ss_cold, for example with class-AB line drivers, and give the mid-rail switches a gate drive that does not kick the common mode.
