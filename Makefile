@@ -5,7 +5,7 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl sizing tone test pytest signoff pending review clean
+.PHONY: setup build rtl sizing tone test pytest signoff pending review plots clean
 
 # SET-UP AND BUILD
 setup:
@@ -54,6 +54,13 @@ review: setup build
 	signoff sim $(CONFIG) start --corner $(subst $(eval) ,$(comma),$(CORNERS)) --at range_l=0,1 --samples 0 2>&1 | tee build/review/start.txt
 	signoff sim $(CONFIG) ota_ac --corner tt --samples 8 --at range_l=0,1 2>&1 | tee build/review/ota_mismatch.txt
 	signoff sim $(CONFIG) offset --corner tt --samples 12 --at range_l=0 2>&1 | tee build/review/offset.txt
+
+# DATASHEET PLOTS
+# The tone at tt and the sizing tables, drawn into doc/plots/ by doc/plots/draw.py.
+plots: setup build
+	$(PYTHON) -m pip install --quiet -r doc/plots/requirements.txt
+	signoff sim $(CONFIG) tone --corner tt --at range_l=0
+	$(PYTHON) doc/plots/draw.py --tone build/signoff/biquad.sim.tone/spec/tone/tt_range_l_0.0/tone.raw
 
 clean:
 	rm -rf build

@@ -1,0 +1,127 @@
+"""Draw the datasheet plots in doc/plots/ from the tone run at tt and the sizing tables."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from rakebaseband.rawfile import read_raw  # noqa: E402
+from rakebaseband.tone import amplitude, sample_at  # noqa: E402
+
+CLOCK_PERIOD = 50e-9
+TONE_PERIOD = 4e-6
+SAMPLE_PHASE = CLOCK_PERIOD / 2 - 0.2e-9
+MEASURED_PERIODS = 4
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+LENGTHS = (0.15, 0.5, 1, 2)
+
+
+def tone_plot(raw_path, out):
+    plot = read_raw(raw_path)
+    time = plot["time"]
+    output = plot["v(outp)"] - plot["v(outn)"]
+    source = plot["v(srcp)"] - plot["v(srcn)"]
+
+    clocks = round(MEASURED_PERIODS * TONE_PERIOD / CLOCK_PERIOD)
+    instants = TONE_PERIOD + SAMPLE_PHASE + CLOCK_PERIOD * np.arange(clocks)
+    samples = sample_at(time, output, instants)
+    fundamental = amplitude(samples, MEASURED_PERIODS)
+    harmonics = np.arange(1, clocks // (2 * MEASURED_PERIODS))
+    levels = [20 * np.log10(amplitude(samples, MEASURED_PERIODS, harmonic) / fundamental)
+              for harmonic in harmonics]
+
+    figure, (waves, spectrum) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    shown = (time >= TONE_PERIOD) & (time <= 3 * TONE_PERIOD)
+    waves.plot(time[shown] * 1e6, source[shown], color="0.6", label="source, differential")
+    waves.plot(time[shown] * 1e6, output[shown], color="C0", linewidth=0.8, label="output, differential")
+    held = instants <= 3 * TONE_PERIOD
+    waves.plot(instants[held] * 1e6, samples[held], ".", color="C3", markersize=3, label="settled samples")
+    waves.set_xlabel("time (us)")
+    waves.set_ylabel("voltage (V)")
+    waves.legend(loc="upper right", fontsize=7)
+    waves.grid(alpha=0.3)
+
+    frequency = harmonics / TONE_PERIOD
+    spectrum.vlines(frequency / 1e6, -140, levels, color="C0")
+    spectrum.plot(frequency / 1e6, levels, ".", color="C0")
+    spectrum.set_ylim(-140, 10)
+    spectrum.set_xlabel("frequency (MHz), harmonics of 250 kHz up to fs/2")
+    spectrum.set_ylabel("level (dBc)")
+    spectrum.grid(alpha=0.3)
+    figure.suptitle("250 kHz tone, 800 mVpp, range H, tt (schematic)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "tone_tt.png", dpi=90)
+    plt.close(figure)
+
+
+def read_table(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def ron_curve(sizing, corner, switch):
+    rows = [row for row in read_table(sizing / f"ron_{corner}.csv") if row["switch"] == switch]
+    return [float(row["signal_v"]) for row in rows], [float(row["ron_ohm"]) for row in rows]
+
+
+def ron_plot(sizing, out):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for index, corner in enumerate(CORNERS):
+        for style, switch in (("-", "tg_80_160"), ("--", "tg_100_200")):
+            axis.semilogy(*ron_curve(sizing, corner, switch), style, color=f"C{index}",
+                          label=f"{switch}, {corner}")
+    axis.semilogy(*ron_curve(sizing, "ss_cold", "tgb_100_200"), ":", color="C1",
+                  label="tgb_100_200, ss_cold (boosted, not adopted)")
+    axis.set_xlabel("signal voltage (V)")
+    axis.set_ylabel("on-resistance (ohm)")
+    axis.set_title("Input and C3 switches, wn/wp in um (schematic)", fontsize=10)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "switch_ron.png", dpi=90)
+    plt.close(figure)
+
+
+def gmid_plot(sizing, out):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.6), sharey=True)
+    for axis, device in zip(axes, ("nfet", "pfet")):
+        for index, length in enumerate(LENGTHS):
+            rows = read_table(sizing / f"gmid_{device}_l{length:g}_tt.csv")
+            density = [float(row["id_per_um"]) for row in rows]
+            gm_id = [float(row["gm_id"]) for row in rows]
+            axis.semilogx(density, gm_id, color=f"C{index}", label=f"L = {length:g} um")
+        axis.set_title(f"{device}_01v8, tt", fontsize=10)
+        axis.set_xlim(1e-10, 1e-3)
+        axis.set_xlabel("ID/W (A/um)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("gm/ID (1/V)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "gmid_tt.png", dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tone", type=Path, required=True, help="tone.raw of the tt run in range H")
+    parser.add_argument("--sizing", type=Path, default=ROOT / "build" / "sizing")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    tone_plot(arguments.tone, arguments.out)
+    ron_plot(arguments.sizing, arguments.out)
+    gmid_plot(arguments.sizing, arguments.out)
+
+
+if __name__ == "__main__":
+    main()
