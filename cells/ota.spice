@@ -2,7 +2,7 @@
 
 * TAIL AND INPUT PAIR
 XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 mult=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, L 0.35 cuts the pair gate area and the input capacitance
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, gm/ID 14.6, pfet L 0.35 tt, short L for a small gate area and input capacitance
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XM1
 
 * NMOS FOLDED SOURCES

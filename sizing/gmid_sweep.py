@@ -16,7 +16,7 @@ import numpy as np                                  # noqa: E402
 from corners import ALL, MODELS                     # noqa: E402
 from rakebaseband import gmid                       # noqa: E402
 
-LENGTHS = (0.15, 0.3, 0.5, 1.0, 2.0)
+LENGTHS = (0.15, 0.3, 0.35, 0.5, 1.0, 2.0)
 WIDTH = 10.0
 STEP = 0.01
 DEVICES = ("nfet", "pfet")

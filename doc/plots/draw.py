@@ -13,16 +13,15 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rakebaseband.rawfile import read_raw  # noqa: E402
 from rakebaseband.tone import amplitude, sample_at  # noqa: E402
+from tone_post import (CLOCK_PERIOD, MEASURED_PERIODS, SAMPLE_PHASE,  # noqa: E402
+                       SETTLE_PERIODS, TONE_PERIOD)
 
-CLOCK_PERIOD = 50e-9
-TONE_PERIOD = 4e-6
-SAMPLE_PHASE = CLOCK_PERIOD / 2 - 0.2e-9
-MEASURED_PERIODS = 4
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-LENGTHS = (0.15, 0.5, 1, 2)
+LENGTHS = (0.15, 0.35, 0.5, 1, 2)
 
 
 def tone_plot(raw_path, out):
@@ -32,7 +31,7 @@ def tone_plot(raw_path, out):
     source = plot["v(srcp)"] - plot["v(srcn)"]
 
     clocks = round(MEASURED_PERIODS * TONE_PERIOD / CLOCK_PERIOD)
-    instants = TONE_PERIOD + SAMPLE_PHASE + CLOCK_PERIOD * np.arange(clocks)
+    instants = SETTLE_PERIODS * TONE_PERIOD + SAMPLE_PHASE + CLOCK_PERIOD * np.arange(clocks)
     samples = sample_at(time, output, instants)
     fundamental = amplitude(samples, MEASURED_PERIODS)
     harmonics = np.arange(1, clocks // (2 * MEASURED_PERIODS))
@@ -40,10 +39,11 @@ def tone_plot(raw_path, out):
               for harmonic in harmonics]
 
     figure, (waves, spectrum) = plt.subplots(2, 1, figsize=(6.4, 5.6))
-    shown = (time >= TONE_PERIOD) & (time <= 3 * TONE_PERIOD)
+    start = SETTLE_PERIODS * TONE_PERIOD
+    shown = (time >= start) & (time <= start + 2 * TONE_PERIOD)
     waves.plot(time[shown] * 1e6, source[shown], color="0.6", label="source, differential")
     waves.plot(time[shown] * 1e6, output[shown], color="C0", linewidth=0.8, label="output, differential")
-    held = instants <= 3 * TONE_PERIOD
+    held = instants <= start + 2 * TONE_PERIOD
     waves.plot(instants[held] * 1e6, samples[held], ".", color="C3", markersize=3, label="settled samples")
     waves.set_xlabel("time (us)")
     waves.set_ylabel("voltage (V)")

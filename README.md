@@ -86,14 +86,14 @@ extracted layout.
 
 ![250 kHz tone at tt](doc/plots/tone_tt.png)
 
-The tone run that drew this plot gave 0.091 dB and -80.8 dBc. The output is valid at the end of each
+The tone run of `make plots` that drew this plot gave 0.091 dB and -80.8 dBc on the schematic. The output is valid at the end of each
 clock period, where the samples are taken. When p2 rises, the feedback capacitors that were reset to vcm
 in p1 join the output and pull it about 0.18 V towards zero, and the OTA restores it within the phase.
 
 ![Switch on-resistance against signal voltage](doc/plots/switch_ron.png)
 
-Near 0.9 V neither device of a plain transmission gate conducts well at ss_cold, where the sizing run
-gives peaks of 9.96 kohm (input switches) and 7.96 kohm (C3 switches) against 272 and 217 ohm at ss_hot.
+Near 0.9 V neither device of a plain transmission gate conducts well at ss_cold, where `make sizing`
+(schematic) gives peaks of 9.96 kohm (input switches) and 7.96 kohm (C3 switches) against 272 and 217 ohm at ss_hot.
 This is the cause of the filter_gain and filter_thd misses at ss_cold. The dotted curve is
 the boosted gate drive of the second attempt, which was measured and not adopted.
 

@@ -4,7 +4,7 @@
 
 In range L the common mode of v1 ran to the negative rail after pu fell and stayed there. The per-clock table of the cm_step bench read -240 mV one clock after the release and -880 mV after 20 clocks, and the output common mode settled 165 mV high.
 
-The run was benches/cm_step.sp at tt in range L, started with plain ngspice from a scratch folder on the project cells. In that first version rst_n was released at 112 ns, so pu fell at 0.8 us, and the output hold gates (XS7, XS8) were 2/4 um.
+The run was benches/cm_step.sp at tt in range L on the schematic, started with plain ngspice from a scratch folder on the project cells. In that first version rst_n was released at 112 ns, so pu fell at 0.8 us, and the output hold gates (XS7, XS8) were 2/4 um.
 
 ## Cause
 
@@ -18,8 +18,8 @@ Two things added up:
 - In range L the benches now release rst_n at 3.0 us, and pu falls at 3.8 us once the lines have settled.
 - The output hold gates are 20/40 um (about 350 ohm at tt), which keeps v1 at 0.899 V during pu.
 
-After both changes the same bench keeps v1 within 125 mV and the outputs within 36 mV over the last microsecond, with no runaway. The remaining offset comes from OTA 1 needing cmc 85 mV below vcmfb0 in L. The switched-capacitor CMFB is proportional, so that shift appears one for one as the v1 error.
+After both changes the same bench (schematic) keeps v1 within 125 mV and the outputs within 36 mV over the last microsecond, with no runaway. The remaining offset comes from OTA 1 needing cmc 85 mV below vcmfb0 in L. The switched-capacitor CMFB is proportional, so that shift appears one for one as the v1 error.
 
-A range change made while the clock still runs at 20 MHz gives only 16 cycles (0.8 us) of pu, which is shorter than the L settling of vcmi. That case has not been run.
+A range change made while the clock still runs at 20 MHz gave only 4 cycles of pu in the plan's controller, which is shorter than the L settling of vcmi. The range_change bench now runs that case, and its figures are in the design review table (second review, case 3).
 
 The bias has since been changed so that vcmi no longer depends on rng (see the note on the output common mode drifting after a change to range L).

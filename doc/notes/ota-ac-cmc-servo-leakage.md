@@ -10,4 +10,4 @@ In the small-signal benches the switched CMFB has no DC path, so an ideal common
 
 ## Fix
 
-The servo now reaches cmc through 1e9 ohm. That is still far above the impedance of cmc at the loop's crossover, and the outputs sit at 0.90 V at every corner. The same runs then printed dc_gain_db = 71.2 (ss_hot) and 69.1 (ff_hot) in range H.
+The servo now reaches cmc through 1e9 ohm. That is still far above the impedance of cmc at the loop's crossover, and the outputs sit at 0.90 V at every corner. The same runs on the schematic then printed dc_gain_db = 71.2 (ss_hot) and 69.1 (ff_hot) in range H.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-`signoff sim signoff/biquad.toml ota_ac --corner tt` printed dc_gain_db = 52.6 and gain_0hz_db = 45.1 in range L (range_l=1), against 71.4 dB and 64.6 dB in range H.
+`signoff sim signoff/biquad.toml ota_ac --corner tt` on the schematic printed dc_gain_db = 52.6 and gain_0hz_db = 45.1 in range L (range_l=1), against 71.4 dB and 64.6 dB in range H.
 
 ## Cause
 

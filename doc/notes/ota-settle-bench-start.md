@@ -2,7 +2,7 @@
 
 ## What failed
 
-`signoff sim signoff/biquad.toml settle --corner ss_hot` printed gate_offset_mv = 1.09 (H) and 1.18 (L) and therefore no t_ns. At ss_cold the transient's operating point failed outright.
+`signoff sim signoff/biquad.toml settle --corner ss_hot` on the schematic printed gate_offset_mv = 1.09 (H) and 1.18 (L) and therefore no t_ns. At ss_cold the transient's operating point failed outright.
 
 ## Cause
 
