@@ -5,7 +5,7 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl sizing tone test pytest signoff pending review plots clean
+.PHONY: setup build rtl sizing tone test pytest signoff pending review crossings mismatch plots clean
 
 # SET-UP AND BUILD
 setup:
@@ -54,6 +54,22 @@ review: setup build
 	signoff sim $(CONFIG) start --corner $(subst $(eval) ,$(comma),$(CORNERS)) --at range_l=0,1 --samples 0 2>&1 | tee build/review/start.txt
 	signoff sim $(CONFIG) ota_ac --corner tt --samples 8 --at range_l=0,1 2>&1 | tee build/review/ota_mismatch.txt
 	signoff sim $(CONFIG) offset --corner tt --samples 12 --at range_l=0 2>&1 | tee build/review/offset.txt
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of review/review.toml, both ranges.
+# Outside CI. Logs land in build/review/.
+CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc ff_cold ff_cold_low_vdd
+
+crossings: setup build
+	mkdir -p build/review
+	signoff sim review/review.toml ota_ac loop settle switch bias_start --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) --samples 0 --at range_l=0,1 --out build/review/crossings 2>&1 | tee build/review/crossings.txt
+
+# MISMATCH AT THE COLD CORNER
+# Eight fixed-seed samples of the tone in H and of the start in L at ss_cold. Outside CI.
+mismatch: setup build
+	mkdir -p build/review
+	signoff sim review/review.toml tone --corner ss_cold --samples 8 --at range_l=0 --out build/review/mismatch_tone 2>&1 | tee build/review/mismatch_tone.txt
+	signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 --out build/review/mismatch_start 2>&1 | tee build/review/mismatch_start.txt
 
 # DATASHEET PLOTS
 # The tone at tt and the sizing tables, drawn into doc/plots/ by doc/plots/draw.py.

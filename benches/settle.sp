@@ -134,11 +134,13 @@ meas tran t_band when error=0.8m fall=last
 meas tran t_decade when error=8m fall=last
 let t_ns = (t_band - p2_edge)*1e9
 let tau_ns = (t_band - t_decade)*1e9/ln(10)
+let outside_ns = t_ns - ln(1000)*tau_ns
 echo "step_v = $&step_v"
 if gate_offset_mv < 1
   if t_band > p2_edge
     echo "t_ns = $&t_ns"
     echo "tau_ns = $&tau_ns"
+    echo "outside_ns = $&outside_ns"
   end
 end
 .endc
