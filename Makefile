@@ -5,19 +5,29 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl sizing tone test pytest signoff pending review plots clean
+.PHONY: setup build rtl gates sizing tone test pytest signoff pending review plots clean
 
 # SET-UP AND BUILD
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl sizing
+build: rtl gates sizing
 
 rtl: build/rtl/biquad_ctrl.vvp
 
 build/rtl/biquad_ctrl.vvp: rtl/biquad_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The whole-filter benches run the controller as XSPICE gates mapped from the same RTL.
+gates: build/ctrl/biquad_ctrl.spice
+
+build/ctrl/biquad_ctrl.json: rtl/biquad_ctrl.sv rtl/biquad_ctrl_gates.ys
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log rtl/biquad_ctrl_gates.ys
+
+build/ctrl/biquad_ctrl.spice: build/ctrl/biquad_ctrl.json rtl/gates_xspice.py
+	$(PYTHON) rtl/gates_xspice.py $< $@ --top biquad_ctrl --reset rst_n
 
 sizing:
 	$(PYTHON) sizing/gmid_sweep.py --jobs 4

@@ -5,8 +5,8 @@ Biquad common-mode recovery after a 10 mV input step, range from range_l
 .param range_l = 0
 .csparam range_l = {range_l}
 
-* rst_n is released 12.4 ns into a p1 pulse, later in L because the operating point is solved while
-* the controller outputs still read 0, so the bias starts in its range H state and must settle to L.
+* The controller's flops are in reset at the operating point, so pu is high and rng selects L from the
+* start. rst_n is released 12.4 ns into a p1 pulse, at 112.4 ns in H and at 3.0124 us in L.
 * The controller then releases pu on the p1 edge at 1 us (H) or 3.8 us (L), and the step comes one
 * clock later, 12.4 ns into a phase.
 .param release = {range_l > 0.5 ? 3012.4n : 112.4n}
@@ -24,12 +24,12 @@ Rinp incm inp 500
 Rinn incm inn 500
 
 * CONTROLLER
-.include benches/ctrl_cosim.inc
+.include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu rng biquad_ctrl
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
@@ -41,6 +41,7 @@ Cloadn outn 0 1p
 .options klu
 .control
 set num_threads=1
+set xtrtol=7
 save v(xdut.v1p) v(xdut.v1n) v(outp) v(outn) v(pu) v(incm)
 if range_l > 0.5
   let period = 200n

@@ -14,12 +14,12 @@ Rinp vcm_drive inp 500
 Rinn vcm_drive inn 500
 
 * CONTROLLER
-.include benches/ctrl_cosim.inc
+.include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 112.4n 0 112.6n {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu rng biquad_ctrl
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
@@ -31,6 +31,7 @@ Cloadn outn 0 1p
 .options klu
 .control
 set num_threads=1
+set xtrtol=7
 save v(outp) v(outn) v(pu)
 tran 0.2n 5u 0 2n
 let pu_fall = 99

@@ -16,12 +16,12 @@ Rinp vcm_drive inp 500
 Rinn vcm_drive inn 500
 
 * CONTROLLER
-.include benches/ctrl_cosim.inc
+.include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu rng biquad_ctrl
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
@@ -29,8 +29,8 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * MEASURE
-* rst_n is released 12.4 ns into a p1 pulse, later in L because the operating point is solved while
-* the controller outputs still read 0, so the bias starts in its range H state and must settle to L.
+* The controller's flops are in reset at the operating point, so pu is high and rng selects L from the
+* start. rst_n is released 12.4 ns into a p1 pulse, at 112.4 ns in H and at 3.0124 us in L.
 * pu then falls at 1 us (H) or 3.8 us (L), and the average runs over whole clock periods from 2 us
 * after that. The split comes from the drain currents of every PMOS on vdd in the OTAs and the phase
 * buffers, and the bias is the remainder, so it also holds the leakage of the switches. The kit's pfet
@@ -38,6 +38,7 @@ Cloadn outn 0 1p
 .options klu
 .control
 set num_threads=1
+set xtrtol=7
 save v(vdd) i(vdd) v(pu)
 foreach ota xota1 xota2
   foreach device xmt xm9 xm10

@@ -1,6 +1,6 @@
 Biquad range change with the clock slowed 1 us after rng_in, starting range from range_l
 .include cells/biquad.spice
-.include benches/ctrl_cosim.inc
+.include benches/ctrl_gates.inc
 
 .param range_l = 0
 .param period_start = {range_l > 0.5 ? 200n : 50n}
@@ -26,13 +26,15 @@ Rinn vcm_drive inn 500
 
 * PHASES
 * Two sets of phases, one at each period, and a select that hands over 0.3 ns before the second
-* set starts. Every phase is low there in both ranges, so no pulse is cut short.
+* set starts. Every phase is low there in both ranges, so no pulse is cut short. p1 and p1d start
+* high, which closes a switch on every capacitor plate at the operating point (see the phases of
+* the other whole-filter benches).
 .param width_start = {period_start/2 - 1.5n - edge}
 .param width_d_start = {period_start/2 - 1n - edge}
 .param width_end = {period_end/2 - 1.5n - edge}
 .param width_d_end = {period_end/2 - 1n - edge}
-Vp1a p1a 0 pulse(0 {vdd} 0 {edge} {edge} {width_start} {period_start})
-Vp1da p1da 0 pulse(0 {vdd} 0 {edge} {edge} {width_d_start} {period_start})
+Vp1a p1a 0 pulse({vdd} 0 {edge + width_start} {edge} {edge} {period_start - width_start - 2*edge} {period_start})
+Vp1da p1da 0 pulse({vdd} 0 {edge + width_d_start} {edge} {edge} {period_start - width_d_start - 2*edge} {period_start})
 Vp2a p2a 0 pulse(0 {vdd} {period_start/2} {edge} {edge} {width_start} {period_start})
 Vp2da p2da 0 pulse(0 {vdd} {period_start/2} {edge} {edge} {width_d_start} {period_start})
 Vp1b p1b 0 pulse(0 {vdd} {slow} {edge} {edge} {width_end} {period_end})
@@ -54,7 +56,7 @@ Vrst rst_drive 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 Vrngin rng_in_drive 0 pwl(0 {range_l*vdd} {change} {range_l*vdd} {change + edge} {(1 - range_l)*vdd})
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu rng biquad_ctrl
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
@@ -64,13 +66,16 @@ Cloadn outn 0 1p
 * MEASURE
 .control
 set num_threads=1
+set xtrtol=7
 save v(pu) v(rng) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp)
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp gp_outn gp_outp
     save v(xdut.{$ota}.{$gate})
   end
 end
-tran 0.2n $&read 0 2n
+* The run ends 1 ns after the read, because a find at the last time point can miss it by rounding.
+let stop = read + 1n
+tran 0.2n $&stop 0 2n
 
 let window = read - period_end
 

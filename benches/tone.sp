@@ -19,12 +19,12 @@ Rinn srcn inn 500
 
 * CONTROLLER
 * rst_n is released 12.4 ns into a p1 pulse, well away from the clock edges.
-.include benches/ctrl_cosim.inc
+.include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 112.4n 0 112.6n {vdd})
 Vrngin rng_in_drive 0 0
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu rng biquad_ctrl
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
@@ -32,11 +32,11 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * MEASURE
-* KLU saves about a sixth of the run time. A relaxed reltol would save a quarter more, but its
-* rejected steps after a controller edge make d_cosim report time reversal, which voids the run.
+* KLU saves about a sixth of the run time.
 .options klu
 .control
 set num_threads=1
+set xtrtol=7
 save v(vdd) v(outp) v(outn) v(srcp) v(srcn) v(pu) v(xdut.v1p) v(xdut.v1n) v(xdut.xota1.topp) v(xdut.xota1.topn)
 tran 0.2n 20.1u 0 2n
 write tone.raw v(outp) v(outn) v(srcp) v(srcn) v(pu)

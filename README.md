@@ -9,7 +9,8 @@ DC gain and the bandwidth by (1 + gm3/gm1 + gm9/gm1) and frees slewing from the 
 class AB folded-cascode operational amplifier", Section 3).
 
 Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and
-the power-up controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus.
+the power-up controller is SystemVerilog. The whole-filter benches run it inside ngspice as XSPICE
+digital gates that Yosys maps from the same RTL, and the start bench runs the RTL through d_cosim and Icarus.
 
 ## Block diagram
 
@@ -101,11 +102,12 @@ the boosted gate drive of the second attempt, which was measured and not adopted
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45 with its d_cosim code model and the Icarus
-shim (ivlng), Icarus Verilog, Python 3 with the packages in requirements.txt, the SKY130 PDK under
-$PDK_ROOT, and signoff, the sign-off command. signoff runs the benches at every corner, judges each
-figure against the locked rows and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on the machine: ngspice 45 with its XSPICE digital and d_cosim code
+models and the Icarus shim (ivlng), Icarus Verilog, Yosys with read_slang, Python 3 with the packages
+in requirements.txt, the SKY130 PDK under $PDK_ROOT, and signoff, the sign-off command. signoff runs
+the benches at every corner, judges each figure against the locked rows and prints a verdict as its
+last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -122,7 +124,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 |---|---|
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted switch driver of the second attempt at ss_cold, not yet in the parent |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
-| rtl/ | biquad_ctrl.sv, the power-up and range controller |
+| rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
 | sizing/ | gm/ID and switch on-resistance sweeps, written to build/sizing/ |
 | python/ | The raw-file reader and the gain, THD, corner and gm/ID measurements, with their tests |
 | signoff/ | The locked limits (copied from the project's lock), the configurations and the pending list |
