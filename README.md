@@ -46,7 +46,7 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
 | filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.09 dB | met | filter.txt |
-| filter_thd_typ | THD at most -60 dBc, tt | -80.8 dBc | met | filter.txt |
+| filter_thd_typ | THD at most -60 dBc, tt | -80.2 dBc | met | filter.txt |
 | filter_gain | 250 kHz gain within ±0.5 dB | +1.04 dB, ss_cold | pending | filter.txt |
 | filter_thd | THD at most -60 dBc | -23.8 dBc, ss_cold | pending | filter.txt |
 | settle_h | 0.1% settling at most 20 ns, H | 22.5 ns, ss_hot | pending | ota.txt |
@@ -59,7 +59,7 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | startup_cm | output common mode within 50 mV | 53.8 mV, ss_cold L | pending | start.txt |
 | startup_gates | floating gates within 10 mV | 27.8 mV, ss_cold L | pending | start.txt |
 | noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 145.3 uV, ff_hot | met | ota.txt |
-| power_h | at most 3.0 mW, tt, H | 2.69 mW | met | filter.txt |
+| power_h | at most 3.0 mW, tt, H | 2.71 mW | met | filter.txt |
 | power_l | at most 0.9 mW, tt, L | 0.84 mW | met | filter.txt |
 | model_corner_h | fs/20 within 5%, H | not built | pending | |
 | model_corner_l | fs/20 within 5%, L | not built | pending | |
@@ -68,8 +68,8 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | pending | |
 | slew_ratio (stretch) | at least 6 | 1.45, ff_hot | unmet | ota.txt |
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 6.1 mV (3 sigma band -5.8 mV to 6.1 mV), tt H | met | offset.txt |
-| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 21.7 mV, ss_cold | met | filter.txt |
-| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 8.5 mV, ss_hot | met | filter.txt |
+| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 24.6 mV, ss_cold | met | filter.txt |
+| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 11.4 mV, ss_cold | pending | filter.txt |
 
 The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
 yet, so that row runs on the schematic and stays pending until the layout lands.

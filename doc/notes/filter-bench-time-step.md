@@ -22,7 +22,7 @@ Once pu had fallen, a clock period took 319 points at trtol 1 and 160 at trtol 7
 
 Any XSPICE 'A' device makes ngspice cut trtol from 7 to 1 for the whole circuit. `set xtrtol=7` keeps 7, but the Icarus shim behind d_cosim cannot step back, so a step rejected after a controller event voided the run with "time reversal".
 
-The controller as kit standard cells, mapped by Yosys to sky130_fd_sc_hd, leaves no XSPICE device and halves the points as expected. Its 346 transistors more than double the circuit (1,590 to 3,443 equations), so each point costs 2.3 times as much, and the run took as long as with d_cosim. `.options bypass=1` brought it only to 31.4 s. We did not adopt it. The kit cells' models were loaded at tt only.
+The controller as kit standard cells, mapped by Yosys to sky130_fd_sc_hd, leaves no XSPICE device and halves the points as expected. Its 346 transistors more than double the circuit (1,590 to 3,443 equations), so each point costs 2.3 times as much, and the run took as long as with d_cosim. `.options bypass=1` brought it only to 31.4 s. We did not adopt it. The kit cells' models (pfet_01v8_hvt, special_nfet_01v8) loaded through the corner header at all four corners in a 1 ns transient of the tone deck, with pu and rng at the rail.
 
 ## Fix
 
@@ -37,7 +37,18 @@ The tone, range_change, power, offset and cm_step benches run the controller as 
 | range_change, tt | d_cosim | 29,821 | 1.4 min | cm 18.21 mV, gates 3.39 mV |
 | range_change, tt | gates | 16,388 | 0.6 min | cm 18.13 mV, gates 3.41 mV |
 
-The gain moves by less than 0.001 dB and the THD by 0.6 dB, 19 dB inside its limit. The same tone with the gates at trtol 1 would separate the two causes of the THD shift, and was not run.
+The gain moves by less than 0.001 dB and the THD by 0.6 dB, 19 dB inside its limit. The same tone with the gates at trtol 1 (plain ngspice on a copy of the tt run.sp, then benches/tone_post.py) gave 0.0906 dB and -80.75 dBc in 127,540 points, so the THD shift comes from the time step and not from the gates.
+
+The other whole-filter benches at tt (signoff sim, schematic):
+
+| Run | d_cosim | Gates | Gates at trtol 1 |
+|---|---|---|---|
+| power, H | 2.6908 mW, 24,314 points, 1.5 min with L | 2.7112 mW, 12,339 points, 1.0 min with L | 2.7099 mW, 24,196 points |
+| power, L | 0.8446 mW, 14,815 points | 0.8449 mW, 8,835 points | |
+| offset, samples 1 and 2 | 0.080 and 1.833 mV, 30,674 points, 74 s each | 0.061 and 1.873 mV, 15,242 points, 40 s each | |
+| cm_step, H | cm_v1 10.49 mV, cm_out 8.36 mV, 3.0 min | 8.08 and 8.07 mV, 34,263 points, 1.3 min | 8.13 and 8.07 mV, 67,604 points |
+
+At trtol 7 the split of the power between the phase buffers and the remainder moves by 2.6%, because the buffers' current spikes get fewer points. The total moves by 0.05%. The rest of the shift in power H (OTA quiescent current 1.1% higher) and the cm_step shift come from the start described below, since the gates at trtol 1 give the same figures.
 
 range_change measured rng_end with a find at its last time point, which once fell outside the record by rounding. The bench now runs 1 ns past the read.
 
@@ -55,4 +66,8 @@ This start is the controller's own power-up sequence (L in reset, H two clocks a
 | gates, rst_n high at the operating point | H, transient fallback | 6.69 | 19.91 |
 | gates, in reset at the operating point | L, direct | 11.37 | 24.61 |
 
-The row range_change_gates (10 mV) therefore misses at ss_cold with the defined start. The figure moves by 4.7 mV with the start alone, so it is not a settled figure at that corner in either version. The start was not chosen by this figure.
+At the other corners the two starts agree (signoff sim range_change, schematic): gate_error_mv 8.49 (d_cosim) and 8.67 (gates) at ss_hot, 3.11 and 3.10 at ff_hot, 3.39 and 3.41 at tt. The gates at trtol 1 gave 11.38 mV at ss_cold, so the time step plays no part.
+
+The row range_change_gates (10 mV) therefore misses at ss_cold with the defined start. The figure moves by 4.7 mV with the start alone, so it was not a settled figure at that corner in either version. We kept the defined start and listed the row in signoff/pending.
+
+With KLU, range_change fell back to the transient operating point at ss_cold again, so that bench keeps the default solver.
