@@ -9,7 +9,8 @@ DC gain and the bandwidth by (1 + gm3/gm1 + gm9/gm1) and frees slewing from the 
 class AB folded-cascode operational amplifier", Section 3).
 
 Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and
-the power-up controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus.
+the power-up controller is SystemVerilog. The whole-filter benches run it inside ngspice as XSPICE
+digital gates that Yosys maps from the same RTL, and the start bench runs the RTL through d_cosim and Icarus.
 
 ## Block diagram
 
@@ -45,7 +46,7 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
 | filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.09 dB | met | filter.txt |
-| filter_thd_typ | THD at most -60 dBc, tt | -80.8 dBc | met | filter.txt |
+| filter_thd_typ | THD at most -60 dBc, tt | -80.2 dBc | met | filter.txt |
 | filter_gain | 250 kHz gain within ±0.5 dB | +1.04 dB, ss_cold | pending | filter.txt |
 | filter_thd | THD at most -60 dBc | -23.8 dBc, ss_cold | pending | filter.txt |
 | settle_h | 0.1% settling at most 20 ns, H | 22.5 ns, ss_hot | pending | ota.txt |
@@ -58,7 +59,7 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | startup_cm | output common mode within 50 mV | 53.8 mV, ss_cold L | pending | start.txt |
 | startup_gates | floating gates within 10 mV | 27.8 mV, ss_cold L | pending | start.txt |
 | noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 145.3 uV, ff_hot | met | ota.txt |
-| power_h | at most 3.0 mW, tt, H | 2.69 mW | met | filter.txt |
+| power_h | at most 3.0 mW, tt, H | 2.71 mW | met | filter.txt |
 | power_l | at most 0.9 mW, tt, L | 0.84 mW | met | filter.txt |
 | model_corner_h | fs/20 within 5%, H | not built | pending | |
 | model_corner_l | fs/20 within 5%, L | not built | pending | |
@@ -67,8 +68,8 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | pending | |
 | slew_ratio (stretch) | at least 6 | 1.45, ff_hot | unmet | ota.txt |
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 6.1 mV (3 sigma band -5.8 mV to 6.1 mV), tt H | met | offset.txt |
-| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 21.7 mV, ss_cold | met | filter.txt |
-| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 8.5 mV, ss_hot | met | filter.txt |
+| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 24.6 mV, ss_cold | met | filter.txt |
+| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 11.4 mV, ss_cold | pending | filter.txt |
 
 The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
 yet, so that row runs on the schematic and stays pending until the layout lands.
@@ -101,11 +102,12 @@ the boosted gate drive of the second attempt, which was measured and not adopted
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45 with its d_cosim code model and the Icarus
-shim (ivlng), Icarus Verilog, Python 3 with the packages in requirements.txt, the SKY130 PDK under
-$PDK_ROOT, and signoff, the sign-off command. signoff runs the benches at every corner, judges each
-figure against the locked rows and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on the machine: ngspice 45 with its XSPICE digital and d_cosim code
+models and the Icarus shim (ivlng), Icarus Verilog, Yosys with read_slang, Python 3 with the packages
+in requirements.txt, the SKY130 PDK under $PDK_ROOT, and signoff, the sign-off command. signoff runs
+the benches at every corner, judges each figure against the locked rows and prints a verdict as its
+last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -122,7 +124,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 |---|---|
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted switch driver of the second attempt at ss_cold, not yet in the parent |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
-| rtl/ | biquad_ctrl.sv, the power-up and range controller |
+| rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
 | sizing/ | gm/ID and switch on-resistance sweeps, written to build/sizing/ |
 | python/ | The raw-file reader and the gain, THD, corner and gm/ID measurements, with their tests |
 | signoff/ | The locked limits (copied from the project's lock), the configurations and the pending list |
