@@ -3,12 +3,17 @@
 .subckt biquad vdd vss inp inn outp outn vcm p1 p1d p2 p2d pu rng
 
 * PHASE BUFFERS
-Xbuf1 vdd vss p1 p1q p1qb clkbuf drive=6 $ eight NMOS of w=20 and the CMFB switches
-Xbuf1d vdd vss p1d p1dq p1dqb clkbuf drive=18 $ six wide transmission gates
+Xbuf1 vdd vss p1 p1q p1qb clkbuf drive=6 $ four top-plate NMOS of w=20
+Xbuf1d vdd vss p1d p1dq p1dqb clkbuf drive=8 $ qb drives 0.45 mm of pfet gates, q only its wire
 Xbuf2 vdd vss p2 p2q p2qb clkbuf drive=6 $ as Xbuf1
-Xbuf2d vdd vss p2d p2dq p2dqb clkbuf drive=18 $ as Xbuf1d
+Xbuf2d vdd vss p2d p2dq p2dqb clkbuf drive=8 $ as Xbuf1d
 Xbufpu vdd vss pu puq puqb clkbuf drive=6 $ power-up switches of both OTAs and CMFBs
 Xbufrng vdd vss rng rngq rngqb clkbuf drive=6 $ static, but drive 2 would put its smallest nfet below the 0.42 um minimum width
+
+* BOOSTED LINES
+* The nfet gates of every mid-rail switch, about VDD plus a fifth of VDD while their phase is high.
+Xbst1d vdd vss p1d p1g clkboost side=7 $ 0.23 mm of nfet gates, 1.98 V at ss_cold and 2.37 V at 1.98 V and -40 C
+Xbst2d vdd vss p2d p2g clkboost side=7 $ as Xbst1d
 
 * BIAS
 Xbias vdd vss rngq vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
@@ -16,12 +21,12 @@ Xbias vdd vss rngq vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 * INTEGRATOR 1
 * Each half keeps its own summing node and output, so no branch crosses the halves.
 Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp puq ota
-Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1q p1qb p2q p2qb puq puqb cmfb
+Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1g p1dqb p2g p2dqb puq puqb cmfb
 
 * INTEGRATOR 2
 * The CMFB phases are swapped here, so each CMFB joins Cs to its outputs while its own OTA holds.
 Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp puq ota
-Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2q p2qb p1q p1qb puq puqb cmfb
+Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2g p2dqb p1g p1dqb puq puqb cmfb
 
 * INTEGRATING CAPACITORS
 XCAp sum1p v1p cap_ca
@@ -35,10 +40,10 @@ XC1p top1p c1p cap_c1
 XC1n top1n c1n cap_c1
 XC2p top1p fbp cap_c2
 XC2n top1n fbn cap_c2
-XS1p c1p inp p1dq p1dqb vdd vss tgate wn=80 wp=160 l=0.15 $ 272 ohm peak at ss_hot, Ron*C1 0.28 ns
-XS1n c1n inn p1dq p1dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
-XS2p c1p vcm p2dq p2dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
-XS2n c1n vcm p2dq p2dqb vdd vss tgate wn=80 wp=160 l=0.15 $ as XS1p
+XS1p c1p inp p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15 $ 195 ohm peak at ss_hot with the boost, Ron*C1 0.23 ns
+XS1n c1n inn p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15 $ as XS1p
+XS2p c1p vcm p2g p2dqb vdd vss tgate wn=24 wp=48 l=0.15 $ as XS1p
+XS2n c1n vcm p2g p2dqb vdd vss tgate wn=24 wp=48 l=0.15 $ as XS1p
 XM1p top1p p1q sum1p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 115 ohm at 0.5 V ss_hot, 2.1 pF plate
 XM1n top1n p1q sum1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1p
 XM2p top1p p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1p
@@ -50,14 +55,14 @@ XC3p top2p c3p cap_c3
 XC3n top2n c3n cap_c3
 XC4p top2p fbp cap_c4
 XC4n top2n fbn cap_c4
-XS3p c3p v1p p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ 218 ohm peak at ss_hot, Ron*C3 0.31 ns
-XS3n c3n v1n p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
-XS4p c3p vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
-XS4n c3n vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS3p
-XS5p fbp outp p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ C2 and C4 together, 2.5 pF
-XS5n fbn outn p2dq p2dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
-XS6p fbp vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
-XS6n fbn vcm p1dq p1dqb vdd vss tgate wn=100 wp=200 l=0.15 $ as XS5p
+XS3p c3p v1p p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15 $ 146 ohm peak at ss_hot with the boost, Ron*C3 0.24 ns
+XS3n c3n v1n p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15 $ as XS3p
+XS4p c3p vcm p1g p1dqb vdd vss tgate wn=32 wp=64 l=0.15 $ as XS3p
+XS4n c3n vcm p1g p1dqb vdd vss tgate wn=32 wp=64 l=0.15 $ as XS3p
+XS5p fbp outp p2g p2dqb vdd vss tgate wn=54 wp=108 l=0.15 $ C2 and C4 together, 86 ohm peak at ss_hot with the boost, 0.24 ns
+XS5n fbn outn p2g p2dqb vdd vss tgate wn=54 wp=108 l=0.15 $ as XS5p
+XS6p fbp vcm p1g p1dqb vdd vss tgate wn=54 wp=108 l=0.15 $ as XS5p
+XS6n fbn vcm p1g p1dqb vdd vss tgate wn=54 wp=108 l=0.15 $ as XS5p
 XM3p top2p p2q sum2p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 115 ohm at 0.5 V ss_hot, 2.9 pF plate
 XM3n top2n p2q sum2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM3p
 XM4p top2p p1q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM3p

@@ -76,14 +76,14 @@ def ron_curve(sizing, corner, switch):
 def ron_plot(sizing, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.8))
     for index, corner in enumerate(CORNERS):
-        for style, switch in (("-", "tg_80_160"), ("--", "tg_100_200")):
+        for style, switch in (("-", "tgb_24_48"), ("--", "tgb_54_108")):
             axis.semilogy(*ron_curve(sizing, corner, switch), style, color=f"C{index}",
                           label=f"{switch}, {corner}")
-    axis.semilogy(*ron_curve(sizing, "ss_cold", "tgb_100_200"), ":", color="C1",
-                  label="tgb_100_200, ss_cold (boosted, not adopted)")
+    axis.semilogy(*ron_curve(sizing, "ss_cold", "tg_80_160"), ":", color="C1",
+                  label="tg_80_160, ss_cold (plain gates, first cut)")
     axis.set_xlabel("signal voltage (V)")
     axis.set_ylabel("on-resistance (ohm)")
-    axis.set_title("Input and C3 switches, wn/wp in um (schematic)", fontsize=10)
+    axis.set_title("C1 and C2 with C4 switches, boosted nfet gates, wn/wp in um (schematic)", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
