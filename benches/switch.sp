@@ -103,8 +103,10 @@ tran 10p $&stop_time 0 20p
 
 * BOOSTED LEVEL
 * Every figure is read from the second period on, after the sampling capacitors have left the
-* levels of the operating point. The held level is the lowest over the later half of the second boosted phase of each line.
+* levels of the operating point. The held level is the lowest over the later half of the second
+* boosted phase of each line.
 let boost_high = 99
+let boost_high_2 = 99
 let held_1 = 99
 let held_2 = 99
 meas tran boost_high max v(p1g) from=$&period_time to=$&stop_time
@@ -122,13 +124,14 @@ let boost_held = held_1
 if held_2 < boost_held
   let boost_held = held_2
 end
-if boost_high < 90 & held_1 < 90 & held_2 < 90
+if boost_high < 90 & boost_high_2 < 90 & held_1 < 90 & held_2 < 90
   echo "boost_high_v = $&boost_high"
   echo "boost_held_v = $&boost_held"
 end
 
 * DEVICE TABLE
-* kind, drain, gate, source, body of every device in the two drivers and on the switched lines
+* Kind, drain, gate, source and body of every device in the two drivers and of every switch. The
+* phase buffers are ordinary logic and stay out of it.
 set drivers = ( )
 set switches = ( )
 set boosted = ( )

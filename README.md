@@ -17,7 +17,7 @@ the power-up controller is SystemVerilog that runs inside ngspice through d_cosi
   inp/inn ──► [ integrator 1: ota + cmfb ] ──v1──► [ integrator 2: ota + cmfb ] ──┬──► outp/outn
                   ▲   C1 in, CA feedback          C3 in, C4 damping, CB feedback │
                   └──────────────── C2 (delayed, non-inverting) ─────────────────┘
-  p1 p1d p2 p2d ──► [ clkbuf x4 ] ──► phases and complements to every switch
+  p1 p1d p2 p2d ──► [ clkbuf x4, clkboost x2 ] ──► phases, complements and boosted nfet gates to the switches
   clk rst_n rng_in ──► [ biquad_ctrl ] ──► pu, rng ──► [ clkbuf x2 ]
   rng ──► [ bias ] ──► vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi ──► both OTAs and CMFBs
   vcm (0.9 V) ──► CMFBs, signal-side resets, outputs during pu
@@ -44,10 +44,10 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 
 | Row | Limit | Worst figure | Status | Run |
 |---|---|---|---|---|
-| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.09 dB | met | filter.txt |
-| filter_thd_typ | THD at most -60 dBc, tt | -80.8 dBc | met | filter.txt |
-| filter_gain | 250 kHz gain within ±0.5 dB | +1.04 dB, ss_cold | pending | filter.txt |
-| filter_thd | THD at most -60 dBc | -23.8 dBc, ss_cold | pending | filter.txt |
+| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.09 dB | met | tone, tt |
+| filter_thd_typ | THD at most -60 dBc, tt | -96.6 dBc | met | tone, tt |
+| filter_gain | 250 kHz gain within ±0.5 dB | 0.095 dB, ss_cold; ss_hot and ff_hot not rerun with the boosted drive | pending | tone, tt and ss_cold |
+| filter_thd | THD at most -60 dBc | -86.6 dBc, ss_cold; ss_hot and ff_hot not rerun with the boosted drive | pending | tone, tt and ss_cold |
 | settle_h | 0.1% settling at most 20 ns, H | 22.5 ns, ss_hot | pending | ota.txt |
 | settle_l | 0.1% settling at most 80 ns, L | 60.2 ns, ss_cold | met | ota.txt |
 | ota_gain | plateau gain at least 55 dB | 68.1 dB, ff_hot H | met | ota.txt |
@@ -69,13 +69,20 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 6.1 mV (3 sigma band -5.8 mV to 6.1 mV), tt H | met | offset.txt |
 | range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 21.7 mV, ss_cold | met | filter.txt |
 | range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 8.5 mV, ss_hot | met | filter.txt |
+| switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.814 V, ff_hot | met | switch |
+| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | pending | switch |
+| switch_junction_forward (project) | forward bias at most 0.3 V | 0.148 V, ff_hot | met | switch |
+| switch_nonoverlap (project) | at least 0 ns | 0.816 ns, ss_cold | met | switch |
 
 The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
 yet, so that row runs on the schematic and stays pending until the layout lands.
 
-The misses at ss_cold share two causes, which the design review table and the notes in doc/notes/ follow
-attempt by attempt. Near 0.9 V no plain transmission gate conducts at 1.62 V and -40 C, and the bias
-lines, vbn above all in range L, are still moving when pu falls there. Settling in H at the slow corners misses by about
+The tone and switch rows come from `signoff sim` runs made after the boosted nfet gate drive went into the
+parent (the note on the boosted drive of the mid-rail switches). The other rows were last run with plain
+gates and have not been rerun since. The misses at ss_cold shared two causes, which the design review
+table and the notes in doc/notes/ follow attempt by attempt. Near 0.9 V no plain transmission gate
+conducts at 1.62 V and -40 C, which the boosted drive now answers, and the bias lines, vbn above all in
+range L, are still moving when pu falls there. Settling in H at the slow corners misses by about
 12% and is recorded in its own note.
 
 ## Plots
@@ -93,9 +100,10 @@ in p1 join the output and pull it about 0.18 V towards zero, and the OTA restore
 ![Switch on-resistance against signal voltage](doc/plots/switch_ron.png)
 
 Near 0.9 V neither device of a plain transmission gate conducts well at ss_cold, where `make sizing`
-(schematic) gives peaks of 9.96 kohm (input switches) and 7.96 kohm (C3 switches) against 272 and 217 ohm at ss_hot.
-This is the cause of the filter_gain and filter_thd misses at ss_cold. The dotted curve is
-the boosted gate drive of the second attempt, which was measured and not adopted.
+(schematic) gives a peak of 9.96 kohm for 80/160 um. The mid-rail switches therefore take their nfet
+gates from boosted lines, which give 653 ohm for the 24/48 um input switches at ss_cold and 195 ohm at
+ss_hot. The plot in doc/plots/ still shows the first-cut switches, and `make plots` redraws it with
+the adopted sizes.
 
 ![gm/ID against current density](doc/plots/gmid_tt.png)
 
@@ -120,7 +128,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 
 | Folder | Holds |
 |---|---|
-| cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted switch driver of the second attempt at ss_cold, not yet in the parent |
+| cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted nfet gate drive of the mid-rail switches |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller |
 | sizing/ | gm/ID and switch on-resistance sweeps, written to build/sizing/ |

@@ -84,3 +84,7 @@ That change is now in the bias (XFOL and XFSNK at 60 uA, the note on the vcmi ra
 | tone ss_cold, v1 crest and least top-stack VSD of OTA 1 | 1.38 V, 0.10 V | 1.20 V, 0.18 V |
 
 With vcmi settled, v1 no longer climbs to 1.38 V at ss_cold and OTA 1 keeps its headroom, so what is left of the tone's miss there is the switches themselves. The start rows at ss_cold in L still miss: vbn, driven at a quarter of its H current, is still settling when pu falls, and the CMFB's own mid-rail switches barely conduct. The next attempt must settle vbn and vbp within pu at ss_cold, for example with class-AB line drivers, and give the mid-rail switches a gate drive that does not kick the common mode.
+
+## Third attempt
+
+The third attempt, with the driver in the parent, resized switches and a bench of its own, is in the note on the boosted drive of the mid-rail switches.
