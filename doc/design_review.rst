@@ -138,7 +138,10 @@ First review
        (filter.txt; +0.60 dB and -25.7 dBc before the stiffer vcmi follower). Attempt 2 (boosted nfet gates, second review case 2): 159 Ω, tone -0.33 dB and
        -39.7 dBc at ss_cold, not adopted. A probed run of that tone showed the floating gates 160 mV to
        190 mV from their lines after pu, because the lines and vcmi were still settling when pu fell.
-       Listed.
+       Attempt 3 (boosted nfet gates in the parent on two lines, switches resized to 24/48, 32/64 and
+       54/108 um, CMFB on the delayed phases): tone 0.095 dB and -86.6 dBc at ss_cold, filter_gain and
+       filter_thd met at the four corners (tone runs of `signoff sim`, note on the boosted drive of the
+       mid-rail switches). Fixed for the tone; settle and start not rerun.
    * - 12
      - A CMFB phase-margin probe at cmc sees no crossover, because the loop through the summing nodes
        and floating gates is stronger than the CMFB slice.
@@ -185,7 +188,10 @@ Second review
      - The case held: plain gates give 9.96 kΩ at ss_cold. The boosted driver (cells/clkboost.spice)
        gives 159 Ω and moves the ss_cold gain to -0.33 dB, but the THD stays at -39.7 dBc and the
        output common-mode kicks at tt grow from 14 mV to 46 mV, so it is not in the parent yet.
-       Still open, listed.
+       The third attempt puts it in the parent on two lines with smaller switches: tone at ss_cold
+       0.095 dB and -86.6 dBc, range_change cm_error_mv 32.4 at tt, switch bench rows met except the
+       off-state terminal pairs at ff_hot (2.057 V against 1.98 V), listed (note on the boosted drive of
+       the mid-rail switches). Fixed for the tone.
    * - 3
      - A change of rng_in to L before the clock slows gives a pu of 4 cycles at 20 MHz (0.2 us).
      - The controller counts 16 cycles after every range change and 4 only after a reset in L.

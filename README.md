@@ -46,8 +46,8 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 |---|---|---|---|---|
 | filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.09 dB | met | tone, tt |
 | filter_thd_typ | THD at most -60 dBc, tt | -96.6 dBc | met | tone, tt |
-| filter_gain | 250 kHz gain within ±0.5 dB | 0.095 dB, ss_cold; ss_hot and ff_hot not rerun with the boosted drive | pending | tone, tt and ss_cold |
-| filter_thd | THD at most -60 dBc | -86.6 dBc, ss_cold; ss_hot and ff_hot not rerun with the boosted drive | pending | tone, tt and ss_cold |
+| filter_gain | 250 kHz gain within ±0.5 dB | 0.095 dB, ss_cold | met | tone, four corners |
+| filter_thd | THD at most -60 dBc | -75.4 dBc, ff_hot | met | tone, four corners |
 | settle_h | 0.1% settling at most 20 ns, H | 22.5 ns, ss_hot | pending | ota.txt |
 | settle_l | 0.1% settling at most 80 ns, L | 60.2 ns, ss_cold | met | ota.txt |
 | ota_gain | plateau gain at least 55 dB | 68.1 dB, ff_hot H | met | ota.txt |

@@ -87,7 +87,9 @@ The first tone at ss_cold with the drivers in the parent (`signoff sim signoff/b
 |---|---|---|---|---|
 | tt | 0.092 | -96.6 | 1.133 V | 0.305 V |
 | ss_cold | 0.095 | -86.6 | 1.198 V | 0.181 V |
+| ss_hot | 0.090 | -81.8 | 1.133 V | 0.132 V |
+| ff_hot | 0.087 | -75.4 | 1.145 V | 0.386 V |
 
-With plain gates, the last review had +1.04 dB and -23.8 dBc at ss_cold.
+filter_gain and filter_thd are met at the four corners. With plain gates, the last review had +1.04 dB and -23.8 dBc at ss_cold.
 
 The switches also kick the output common mode less than the first cut's boosted 80/160 um gates did. `signoff sim signoff/biquad.toml range_change --corner tt --at range_l=0` (schematic) gives cm_error_mv 32.4 and gate_error_mv 3.6, against 46.4 mV with the first cut's boosted gates and 18.2 mV with plain gates (both from the note on mid-rail transmission gates at ss_cold). The start bench has not been run with the new drive.
