@@ -54,7 +54,7 @@ A device counts as off while its gate overdrives neither channel end by 1.0 V, w
 
 The first cut had XMP's well on q, so its drain junction was forward biased by the whole lift. We first gave the well a cross-coupled pair between q and gn. A scratch run of the switch bench at tt (ngspice on a copy of the run folder's run.sp, schematic) read 0.39 V of forward bias on XMP's source junction at the start of each precharge, 0.56 V with the first edge included. q leads gn there, and the pair needs a threshold of difference before it conducts, so the well lags q. While gn is lifted the pair does not conduct either, since the lift (about 0.4 V) is below the pfet threshold.
 
-A pair between vdd and gn alone was worse (0.94 V, same kind of run). The well then has no capacitance of its own worth the name, so the junction coupling of q and gn pumped it to 2.78 V in the precharge and dragged it to 1.0 V at turn-off, which forward biased the source junction of the device that ties it to vdd.
+A pair between vdd and gn alone was worse (0.94 V, `signoff sim` of the switch bench at tt). The well then has almost no capacitance of its own, so the junction coupling of q and gn pumped it to 2.78 V in the precharge and dragged it to 1.0 V at turn-off (scratch run), which forward biased the source junction of the device that ties it to vdd.
 
 The fix keeps the well at vdd while gn is low (XWV, gate on gn), anchors it with 0.3 pF of MIM to vss (XCW), and lifts it with its own small kick from k (XCK, 36 um² of MIM), so it rises with gn by about the same fraction of vdd. XWG ties it to gn if gn ever runs a threshold above vdd. The bench now reads 0.08 V to 0.15 V at every corner.
 
@@ -73,11 +73,11 @@ off_terminal_v misses at ff_hot (2.057 V) and at ff_hot at -40 C (2.044 V). Neit
 | pd of clkboost, coupled down as e and k fall | -65 mV | 2.045 V on XP2P |
 | p1dqb and p2dqb from clkbuf | -26 mV | 2.006 V on every switch pfet |
 
-Stronger holders on d2 and pd and a smaller XMP would bring the driver's own nodes down towards 2.006 V, but the phase buffers' own dip already sets that on every switch pfet, so the row cannot be met without a change to the buffers or to how the row reads edge excursions. We list it. driver_gate_channel_v, which the bench prints beside the rows for the driver's own devices while they conduct, reads 2.04 V at ff_hot for the same excursions.
+Holders two to two and a half times wider on d2, pd and q (XD2N, XP1N, XP2N, XQN, scratch run at ff_hot) only brought the figure to 2.048 V, and the phase buffers' own dip already sets 2.006 V on every switch pfet. The row cannot be met without a change to the buffers or to how the row reads edge excursions, so we list it with the driver unchanged. driver_gate_channel_v, which the bench prints beside the rows for the driver's own devices while they conduct, reads 2.04 V at ff_hot for the same excursions.
 
 ### Whole-filter tone voided at ss_cold
 
-The first tone at ss_cold with the drivers in the parent (`signoff sim signoff/biquad.toml tone --corner ss_cold`) was voided at 200.12 ns by "time reversal in Icarus Shim VPI": a time step rejected right after a controller event. A 400 ns cut of the same deck in plain ngspice showed the error come and go with small changes anywhere near the clock edge. It appeared at the first edge with clkboost's input inverter at 6/14 um or 8/19 um, and also with plain gates in place of the drivers, and not at 12/29 um. We took 12/29 um, which runs the whole tone at both corners. The controller's bench setup stays sensitive to rejected steps, as the tone bench's own comment on reltol says. Note also that the operating point fails at ss_cold (gmin and source stepping) in the switch bench with or without the drivers, because the switched nodes float between open switches, so these runs start from ngspice's transient operating point.
+The first tone at ss_cold with the drivers in the parent (`signoff sim signoff/biquad.toml tone --corner ss_cold`) was voided at 200.12 ns by "time reversal in Icarus Shim VPI": a time step rejected right after a controller event. A 400 ns cut of the same deck in plain ngspice showed the error come and go with small changes anywhere near the clock edge. It appeared at the first edge with clkboost's input inverter at 6/14 um or 8/19 um, and also with plain gates in place of the drivers, and not at 12/29 um. We took 12/29 um, with which the whole tone ran at the four corners. The controller's bench setup stays sensitive to rejected steps, as the tone bench's own comment on reltol says. Note also that the operating point fails at the cold corners (gmin and source stepping) in the switch bench with or without the drivers, because the switched nodes float between open switches, so these runs start from ngspice's transient operating point.
 
 ## Whole filter
 
