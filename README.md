@@ -58,8 +58,8 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | startup_cm | output common mode within 50 mV | 53.8 mV, ss_cold L | pending | start.txt |
 | startup_gates | floating gates within 10 mV | 27.8 mV, ss_cold L | pending | start.txt |
 | noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 145.3 uV, ff_hot | met | ota.txt |
-| power_h | at most 3.0 mW, tt, H | 2.69 mW | met | filter.txt |
-| power_l | at most 0.9 mW, tt, L | 0.84 mW | met | filter.txt |
+| power_h | at most 3.0 mW, tt, H | 2.69 mW | met | power, tt |
+| power_l | at most 0.9 mW, tt, L | 0.85 mW | met | power, tt |
 | model_corner_h | fs/20 within 5%, H | not built | pending | |
 | model_corner_l | fs/20 within 5%, L | not built | pending | |
 | model_agreement | model minus transistors within ±0.3 dB | not built | pending | |
@@ -77,7 +77,7 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
 yet, so that row runs on the schematic and stays pending until the layout lands.
 
-The tone and switch rows come from `signoff sim` runs made after the boosted nfet gate drive went into the
+The tone, power and switch rows come from `signoff sim` runs made after the boosted nfet gate drive went into the
 parent (the note on the boosted drive of the mid-rail switches). The other rows were last run with plain
 gates and have not been rerun since. The misses at ss_cold shared two causes, which the design review
 table and the notes in doc/notes/ follow attempt by attempt. Near 0.9 V no plain transmission gate
