@@ -92,6 +92,13 @@ The first tone at ss_cold with the drivers in the parent (`signoff sim signoff/b
 
 filter_gain and filter_thd are met at the four corners. With plain gates, the last review had +1.04 dB and -23.8 dBc at ss_cold.
 
-The switches also kick the output common mode less than the first cut's boosted 80/160 um gates did. `signoff sim signoff/biquad.toml range_change --corner tt --at range_l=0` (schematic) gives cm_error_mv 32.4 and gate_error_mv 3.6, against 46.4 mV with the first cut's boosted gates and 18.2 mV with plain gates (both from the note on mid-rail transmission gates at ss_cold). The start bench has not been run with the new drive.
+The switches also kick the output common mode less than the first cut's boosted 80/160 um gates did. `signoff sim signoff/biquad.toml range_change --corner tt --at range_l=0` (schematic) gives cm_error_mv 32.4 and gate_error_mv 3.6, against 46.4 mV with the first cut's boosted gates and 18.2 mV with plain gates (both from the note on mid-rail transmission gates at ss_cold). The start bench in range H (`signoff sim signoff/biquad.toml start --corner C --at range_l=0`, schematic) gives:
+
+| Corner | cm_error_mv | gate_error_mv | Plain gates (review runs) |
+|---|---|---|---|
+| tt | 25.2 | 1.1 | 13.6 mV with the first cut (45.0 mV with its boosted gates) |
+| ss_cold | 19.7 | 18.4 | 21.0 mV and 19.8 mV |
+
+startup_gates still misses at ss_cold, for the bias-line cause of the note on mid-rail transmission gates at ss_cold. The start bench in range L and at ss_hot and ff_hot has not been run with the new drive.
 
 `signoff sim signoff/biquad.toml power --corner tt --at range_l=0` and `--at range_l=1` (schematic) give 2.69 mW in H and 0.85 mW in L, the same as with plain gates (2.69 mW and 0.84 mW in the review runs), against 2.87 mW and 0.85 mW for the first cut's boosted 80/160 um gates. In H the phase buffers now take 0.13 mW instead of 0.30 mW, and the two drivers fall in the bench's remainder with the bias (0.50 mW against 0.33 mW). The power bench does not yet report the drivers as a branch of their own.
