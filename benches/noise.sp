@@ -32,7 +32,7 @@ Von on 0 {vdd}
 Voff off 0 0
 
 * BIAS
-Xbias vdd vss rng vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+Xbias vdd vss rng pu vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 
 * OTA 1 IN PHASE 1
 Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp pu ota
@@ -86,7 +86,7 @@ Rcm2 scm2 cmc2 1e9 noisy=0
 * INPUT CAPACITANCE PROBE
 * A third OTA on its own bias, outputs held at vcm and inputs driven in antiphase about vcmi,
 * gives Cp per half. It shares no node with the two networks, so it adds nothing to their noise.
-Xbiasx vdd vss rng vtailx vtailx2 vbnx vbpx vcnx vcpx vcmfb0x vprnx vprpx vcmix bias
+Xbiasx vdd vss rng pu vtailx vtailx2 vbnx vbpx vcnx vcpx vcmfb0x vprnx vprpx vcmix bias
 Xotax vdd vss probep proben heldp heldn vcmfb0x vtailx vbnx vbpx vcnx vcpx vprnx vprpx pu ota
 Vheldp heldp 0 0.9
 Vheldn heldn 0 0.9

@@ -19,7 +19,7 @@ Vinp v1p 0 dc 0.9 ac 0.5
 Vinn v1n 0 dc 0.9 ac -0.5
 
 * BIAS AND OTA
-Xbias vdd vss rng vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+Xbias vdd vss rng pu vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 Xota vdd vss sump sumn outp outn cmc vtail1 vbn vbp vcn vcp vprn vprp pu ota
 Xcmfb vdd vss outp outn cmc vcm vcmfb0 p1 p1b p2 p2b pu pub cmfb
 

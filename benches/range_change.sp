@@ -54,17 +54,17 @@ Vrst rst_drive 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 Vrngin rng_in_drive 0 pwl(0 {range_l*vdd} {change} {range_l*vdd} {change + edge} {(1 - range_l)*vdd})
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu rng ctrl_cosim
+Xctrl p1 rst_n rng_in pu pug rng ctrl_cosim
 
 * FILTER AND LOAD
-Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu rng biquad
+Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu pug rng biquad
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * MEASURE
 .control
 set num_threads=1
-save v(pu) v(rng) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp)
+save v(pu) v(pug) v(rng) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp)
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp gp_outn gp_outp
     save v(xdut.{$ota}.{$gate})
@@ -84,6 +84,8 @@ if pu_rise < 90 & pu_fall < 90 & pu_fall > pu_rise
   let pu_ok = 1
   let pu_cycles = (pu_fall - pu_rise)/50n
 end
+let pug_fall = 99
+meas tran pug_fall when v(pug)=0.9 fall=1 td=$&change
 
 * rng in the new range at the read
 let rng_end = 99
@@ -99,47 +101,18 @@ let cm_worst = 99
 meas tran cm_worst max cm_error from=$&window to=$&read
 
 * floating gates against this circuit's own lines
-* As in the start bench, the operating point is read 1.7 ns before p1 and p2 fall, when both
-* integrators are settled, because each phase edge kicks the gates through Cb. The peak over the
-* last clock period is printed beside it.
-let settled_1 = window + period_end/2 - 1.7n
-let settled_2 = window + period_end - 1.7n
-let gate_worst = 0
-let gate_peak = 0
-let gate_missing = 0
-foreach ota xota1 xota2
-  foreach gate gn_outn gn_outp
-    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbn))
-  end
-  foreach gate gp_outn gp_outp
-    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(xdut.vbp))
-  end
-end
-foreach ota xota1 xota2
-  foreach gate gn_outn gn_outp gp_outn gp_outp
-    let gate_1 = 99
-    let gate_2 = 99
-    let gate_max = 99
-    meas tran gate_1 find error_{$ota}_{$gate} at=$&settled_1
-    meas tran gate_2 find error_{$ota}_{$gate} at=$&settled_2
-    meas tran gate_max max error_{$ota}_{$gate} from=$&window to=$&read
-    if gate_1 > 90 | gate_2 > 90 | gate_max > 90
-      let gate_missing = 1
-    end
-    if gate_1 > gate_worst
-      let gate_worst = gate_1
-    end
-    if gate_2 > gate_worst
-      let gate_worst = gate_2
-    end
-    if gate_max > gate_peak
-      let gate_peak = gate_max
-    end
-  end
-end
+let gate_window = window
+let gate_period = period_end
+let gate_line_n = v(xdut.vbn)
+let gate_line_p = v(xdut.vbp)
+source $ROOT/benches/gate_read.ctl
 
 if pu_ok = 1 & rng_ok = 1
   echo "pu_cycles = $&pu_cycles"
+  if pug_fall < 90
+    let pug_cycles = (pug_fall - pu_rise)/50n
+    echo "pug_cycles = $&pug_cycles"
+  end
   if cm_worst < 90
     let cm_error_mv = cm_worst*1e3
     echo "cm_error_mv = $&cm_error_mv"

@@ -50,7 +50,7 @@ Xbufp2 vdd vss p2 p2q p2b clkbuf drive=6
 Xbufp2d vdd vss p2d p2dq p2db clkbuf drive=18
 
 * BIAS, OTA AND CMFB
-Xbias vdd vss rng vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+Xbias vdd vss rng vss vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 Xota vdd vss sump sumn outp outn cmc vtail1 vbn vbp vcn vcp vprn vprp puq ota
 Xcmfb vdd vss outp outn cmc vcm vcmfb0 p1q p1b p2q p2b puq pub cmfb
 

@@ -11,7 +11,7 @@ Biquad start-up through a 10 us supply ramp, range from range_l
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * SOURCES THAT FOLLOW THE SUPPLY
-* The phases, vcm, pu and rng scale with v(vdd), so nothing drives a pin above the rail.
+* The phases, vcm, pu, pug and rng scale with v(vdd), so nothing drives a pin above the rail.
 Bp1 p1_scaled 0 V = v(p1)*v(vdd)/{vdd}
 Bp1d p1d_scaled 0 V = v(p1d)*v(vdd)/{vdd}
 Bp2 p2_scaled 0 V = v(p2)*v(vdd)/{vdd}
@@ -34,14 +34,16 @@ Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu_logic rng_logic ctrl_cosim
+Xctrl p1 rst_n rng_in pu_logic pug_logic rng_logic ctrl_cosim
 Bpu pu_drive 0 V = v(pu_logic)*v(vdd)/{vdd}
+Bpug pug_drive 0 V = v(pug_logic)*v(vdd)/{vdd}
 Brng rng_drive 0 V = v(rng_logic)*v(vdd)/{vdd}
 Rpu pu_drive pu 100
+Rpug pug_drive pug 100
 Rrng rng_drive rng 100
 
 * FILTER AND LOAD
-Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu rng biquad
+Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu pug rng biquad
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
@@ -50,7 +52,7 @@ Cloadn outn 0 1p
 * current that the ramped circuit must reach.
 Vddref vddref 0 {vdd}
 Vrngref rngref 0 {range_l*vdd}
-Xref vddref 0 rngref ref_vtail1 ref_vtail2 ref_vbn ref_vbp ref_vcn ref_vcp ref_vcmfb0 ref_vprn ref_vprp ref_vcmi bias
+Xref vddref 0 rngref 0 ref_vtail1 ref_vtail2 ref_vbn ref_vbp ref_vcn ref_vcp ref_vcmfb0 ref_vprn ref_vprp ref_vcmi bias
 .nodeset v(xref.nb)=0.7 v(xref.pb)=0.6 v(xref.nr)=0.07
 
 * Weak-inversion floor of the beta multiplier (K = 4), UT ln K across the core resistor. A core on
@@ -62,7 +64,7 @@ Rfloor floor 0 1Meg
 .options klu
 .control
 set num_threads=1
-save v(vdd) v(pu) v(outp) v(outn) v(xdut.v1p) v(xdut.sum1p) v(xdut.sum2p) v(floor)
+save v(vdd) v(pu) v(pug) v(outp) v(outn) v(xdut.v1p) v(xdut.sum1p) v(xdut.sum2p) v(floor)
 save v(xdut.xbias.nr) v(xref.nr) v(ref_vbn) v(ref_vbp)
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp gp_outn gp_outp
@@ -93,11 +95,18 @@ if ref_current < 90 & ref_current > floor_now
   let reference_ok = 1
 end
 
-* pu low for a full clock before the window
+* pu and pug low for a full clock before the window
 let pu_fall = 99
-let pu_ok = 0
+let pug_fall = 99
+let pu_late = 99
+let pug_late = 99
+let low_from = window - period
 meas tran pu_fall when v(pu)=0.9 fall=last
-if pu_fall < window - period
+meas tran pug_fall when v(pug)=0.9 fall=last
+meas tran pu_late max v(pu) from=$&low_from to=$&read
+meas tran pug_late max v(pug) from=$&low_from to=$&read
+let pu_ok = 0
+if pu_fall < low_from & pug_fall < low_from & pu_late < 0.2 & pug_late < 0.2
   let pu_ok = 1
 end
 
@@ -122,44 +131,11 @@ let cm_worst = 99
 meas tran cm_worst max cm_error from=$&window to=$&read
 
 * floating gates against the reference lines
-* The summing-node steps at the phase edges reach the gates through Cb, so the operating point is
-* read 1.7 ns before p1 and p2 fall, when both integrators are settled. The peak over the whole
-* period is printed beside it.
-let settled_1 = window + period/2 - 1.7n
-let settled_2 = window + period - 1.7n
-let gate_worst = 0
-let gate_peak = 0
-let gate_missing = 0
-foreach ota xota1 xota2
-  foreach gate gn_outn gn_outp
-    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbn))
-  end
-  foreach gate gp_outn gp_outp
-    let error_{$ota}_{$gate} = abs(v(xdut.{$ota}.{$gate}) - v(ref_vbp))
-  end
-end
-foreach ota xota1 xota2
-  foreach gate gn_outn gn_outp gp_outn gp_outp
-    let gate_1 = 99
-    let gate_2 = 99
-    let gate_max = 99
-    meas tran gate_1 find error_{$ota}_{$gate} at=$&settled_1
-    meas tran gate_2 find error_{$ota}_{$gate} at=$&settled_2
-    meas tran gate_max max error_{$ota}_{$gate} from=$&window to=$&read
-    if gate_1 > 90 | gate_2 > 90 | gate_max > 90
-      let gate_missing = 1
-    end
-    if gate_1 > gate_worst
-      let gate_worst = gate_1
-    end
-    if gate_2 > gate_worst
-      let gate_worst = gate_2
-    end
-    if gate_max > gate_peak
-      let gate_peak = gate_max
-    end
-  end
-end
+let gate_window = window
+let gate_period = period
+let gate_line_n = v(ref_vbn)
+let gate_line_p = v(ref_vbp)
+source $ROOT/benches/gate_read.ctl
 
 * integrating capacitors at the release, and the charge drawn from vcmi in the microsecond after it
 let ca_release = 99
@@ -177,12 +153,15 @@ let vcmi_charge = 99
 meas tran vcmi_charge integ drawn from=$&pu_fall to=$&charge_end
 
 echo "reference_nr_v = $&ref_current"
-echo "pu_fall_us = $&pu_fall"
-* A bias that is not within 5% at the read prints bias_us = 999, which fails the row, and leaves the
-* other start figures unprinted.
-if reference_ok = 1 & bias_started = 0
-  echo "bias_us = 999"
+if pu_fall < 90
+  let pu_fall_us = pu_fall*1e6
+  echo "pu_fall_us = $&pu_fall_us"
 end
+if pug_fall < 90
+  let pug_fall_us = pug_fall*1e6
+  echo "pug_fall_us = $&pug_fall_us"
+end
+* A bias that is not within 5% at the read prints no start figure, so every start row fails.
 if reference_ok = 1 & pu_ok = 1 & bias_started = 1
   echo "bias_us = $&bias_us"
   if cm_worst < 90

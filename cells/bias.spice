@@ -1,4 +1,4 @@
-.subckt bias vdd vss rng vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi
+.subckt bias vdd vss rng pug vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi
 
 * BETA MULTIPLIER
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, gm/ID 13, nfet L 2 tt
@@ -23,6 +23,38 @@ XTPOFF pbs rngb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XTNN nbs rngb nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes nb to slices 2 to 4 in H
 XTNP nbs rng nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes nb to slices 2 to 4 in H
 XTNOFF nbs rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns slices 2 to 4 off in L
+
+* GATE LINE DRIVE DURING PUG
+* In L while pug is high, vbn and vbp get their H current into four replica fingers, which gives the
+* L voltage from a quarter of the impedance. It follows pug and not pu, because the floating gates take
+* the line's value when pug falls, and the summing nodes kick them through Cb until then. Current and
+* fingers leave together, so the line does not step apart from finger mismatch.
+XGI1 pugb pug vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ inverter
+XGI2 pugb pug vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+XGA1 lineon rng gx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, twice the inverter nfet for the series pair
+XGA2 gx pugb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, as XGA1
+XGA3 lineon rng vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, as XMI2
+XGA4 lineon pugb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, as XMI2
+XGA5 lineonb lineon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ inverter
+XGA6 lineonb lineon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+XGO1 boost rngb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, high in L during pug
+XGO2 boost pugb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, as XGO1
+XGO3 gy rngb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ nor, twice the inverter pfet for the series pair
+XGO4 boost pugb gy vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ nor, as XGO3
+XGO5 boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ inverter
+XGO6 boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
+XLPN pbl lineon pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes pb to slices 2 to 4 of vbn in H or during pug
+XLPP pbl lineonb pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XLPN
+XLPOFF pbl lineon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns them off otherwise
+XLNN nbl lineon nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes nb to slices 2 to 4 of vbp in H or during pug
+XLNP nbl lineonb nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XLNN
+XLNOFF nbl lineonb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns them off otherwise
+XLCN vcnx boost vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes vcn to the extra vbn cascodes in L during pug
+XLCNP vcnx boostb vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XLCN
+XLCNOFF vcnx boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cuts the extra vbn fingers otherwise
+XLCP vcpx boost vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes vcp to the extra vbp cascodes in L during pug
+XLCPP vcpx boostb vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XLCP
+XLCPOFF vcpx boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cuts the extra vbp fingers otherwise
 
 * TAIL LINES
 * Each tail replica sits under a pair replica whose gate is vcmi, so its VSD is the OTA tail drop.
@@ -62,9 +94,15 @@ XCCM vcmi vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ at least 10 pF at the low c
 XRBN sbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger of XM3, 10 uA
 XRBNC vbn vcn sbn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger of XM7
 XSBNA vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 1, 2.5 uA
-XSBNB vbn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 2
-XSBNC vbn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 3
-XSBND vbn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 4
+XSBNB vbn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 2
+XSBNC vbn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 3
+XSBND vbn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 4
+XRBN2 sbn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBN, on during pug in L
+XRBNC2 vbn vcnx sbn2 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBNC, cut off by vcnx
+XRBN3 sbn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBN, on during pug in L
+XRBNC3 vbn vcnx sbn3 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBNC, cut off by vcnx
+XRBN4 sbn4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBN, on during pug in L
+XRBNC4 vbn vcnx sbn4 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XRBNC, cut off by vcnx
 XRCF scf vcmfb0 vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger of XM5, 10 uA
 XRCFC vcmfb0 vcn scf vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger of XM7
 XSCFA vcmfb0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.28 ps=9.28 $ slice 1, 2.5 uA
@@ -86,9 +124,15 @@ XSCND vcn pbs vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=2 ad=1.262 as=1.262 pd=9.
 XRBP sbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ one finger of XM9, 10 uA
 XRBPC vbp vcp sbp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ one finger of XM11
 XSBPA vbp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
-XSBPB vbp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
-XSBPC vbp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
-XSBPD vbp nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
+XSBPB vbp nbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
+XSBPC vbp nbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
+XSBPD vbp nbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
+XRBP2 sbp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBP, on during pug in L
+XRBPC2 vbp vcpx sbp2 vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBPC, cut off by vcpx
+XRBP3 sbp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBP, on during pug in L
+XRBPC3 vbp vcpx sbp3 vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBPC, cut off by vcpx
+XRBP4 sbp4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBP, on during pug in L
+XRBPC4 vbp vcpx sbp4 vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XRBPC, cut off by vcpx
 
 * PMOS CASCODE LINE
 * The resistor carries a fixed current beside the sliced one, as on the NMOS side.

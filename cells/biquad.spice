@@ -1,6 +1,6 @@
 .include cells/caparrays.spice
 
-.subckt biquad vdd vss inp inn outp outn vcm p1 p1d p2 p2d pu rng
+.subckt biquad vdd vss inp inn outp outn vcm p1 p1d p2 p2d pu pug rng
 
 * PHASE BUFFERS
 Xbuf1 vdd vss p1 p1q p1qb clkbuf drive=6 $ eight NMOS of w=20 and the CMFB switches
@@ -8,19 +8,20 @@ Xbuf1d vdd vss p1d p1dq p1dqb clkbuf drive=18 $ six wide transmission gates
 Xbuf2 vdd vss p2 p2q p2qb clkbuf drive=6 $ as Xbuf1
 Xbuf2d vdd vss p2d p2dq p2dqb clkbuf drive=18 $ as Xbuf1d
 Xbufpu vdd vss pu puq puqb clkbuf drive=6 $ power-up switches of both OTAs and CMFBs
+Xbufpug vdd vss pug pugq pugqb clkbuf drive=6 $ gate power-up switches of both OTAs and the bias line drive
 Xbufrng vdd vss rng rngq rngqb clkbuf drive=6 $ static, but drive 2 would put its smallest nfet below the 0.42 um minimum width
 
 * BIAS
-Xbias vdd vss rngq vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+Xbias vdd vss rngq pugq vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 
 * INTEGRATOR 1
 * Each half keeps its own summing node and output, so no branch crosses the halves.
-Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp puq ota
+Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp pugq ota
 Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1q p1qb p2q p2qb puq puqb cmfb
 
 * INTEGRATOR 2
 * The CMFB phases are swapped here, so each CMFB joins Cs to its outputs while its own OTA holds.
-Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp puq ota
+Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp pugq ota
 Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2q p2qb p1q p1qb puq puqb cmfb
 
 * INTEGRATING CAPACITORS

@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn cmc vtail vbn vbp vcn vcp vprn vprp pu
+.subckt ota vdd vss inp inn outp outn cmc vtail vbn vbp vcn vcp vprn vprp pug
 
 * TAIL AND INPUT PAIR
 XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 mult=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
@@ -36,10 +36,10 @@ XMR3 gp_outn vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 XMR4 gp_outp vprp vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMR3
 
 * POWER-UP SWITCHES
-XMS1 gn_outn pu vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, low Ron onto up to 2.5 pF of gate during pu
-XMS2 gn_outp pu vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
-XMS3 gp_outn pu vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
-XMS4 gp_outp pu vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+XMS1 gn_outn pug vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, low Ron onto up to 2.5 pF of gate during pug
+XMS2 gn_outp pug vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+XMS3 gp_outn pug vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
+XMS4 gp_outp pug vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
 
 * WIRE LOAD
 Cwoutp outp vss 5f $ estimate, 100 um of met1; removed once drawn

@@ -6,15 +6,23 @@ module biquad_ctrl (
     input  logic rst_n,
     input  logic rng_in,
     output logic pu,
+    output logic pug,
     output logic rng
 );
 
     localparam logic RANGE_L = 1'b1;
     localparam int RESET_CYCLES = 4;
     localparam int CHANGE_CYCLES = 16;
+    localparam int GATE_CYCLES_L = 2;  // pug stays high this long after pu falls
+    localparam int GATE_CYCLES_H = 8;
 
     logic       rng_meta;   // first synchroniser stage
-    logic [4:0] remaining;  // cycles left with pu asserted
+    logic [4:0] remaining;  // cycles left with pug asserted
+    logic [4:0] gate_cycles;
+
+    // The summing nodes take about 400 ns to reach their clocked operating point after pu falls, so
+    // pug waits the same time in both ranges.
+    always_comb gate_cycles = (rng == RANGE_L) ? 5'(GATE_CYCLES_L) : 5'(GATE_CYCLES_H);
 
     // SYNCHRONISER AND SEQUENCER
     // rng is the second synchroniser stage, so a change restarts the count on the edge that moves rng.
@@ -22,17 +30,21 @@ module biquad_ctrl (
         if (!rst_n) begin
             rng_meta  <= RANGE_L;
             rng       <= RANGE_L;
-            remaining <= 5'(RESET_CYCLES);
+            remaining <= 5'(RESET_CYCLES + GATE_CYCLES_L);
             pu        <= 1'b1;
+            pug       <= 1'b1;
         end else begin
             rng_meta <= rng_in;
             if (rng_meta != rng) begin
                 rng       <= rng_meta;
-                remaining <= 5'(CHANGE_CYCLES);
+                remaining <= (rng_meta == RANGE_L) ? 5'(CHANGE_CYCLES + GATE_CYCLES_L)
+                                                   : 5'(CHANGE_CYCLES + GATE_CYCLES_H);
                 pu        <= 1'b1;
+                pug       <= 1'b1;
             end else if (remaining != 0) begin
                 remaining <= remaining - 5'd1;
-                pu        <= (remaining != 5'd1);
+                pu        <= (remaining > gate_cycles + 5'd1);
+                pug       <= (remaining != 5'd1);
             end
         end
     end

@@ -18,8 +18,8 @@ the power-up controller is SystemVerilog that runs inside ngspice through d_cosi
                   ▲   C1 in, CA feedback          C3 in, C4 damping, CB feedback │
                   └──────────────── C2 (delayed, non-inverting) ─────────────────┘
   p1 p1d p2 p2d ──► [ clkbuf x4 ] ──► phases and complements to every switch
-  clk rst_n rng_in ──► [ biquad_ctrl ] ──► pu, rng ──► [ clkbuf x2 ]
-  rng ──► [ bias ] ──► vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi ──► both OTAs and CMFBs
+  clk rst_n rng_in ──► [ biquad_ctrl ] ──► pu, pug, rng ──► [ clkbuf x3 ]
+  rng, pug ──► [ bias ] ──► vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi ──► both OTAs and CMFBs
   vcm (0.9 V) ──► CMFBs, signal-side resets, outputs during pu
 ```
 
