@@ -112,10 +112,13 @@ First review
      - The reference current comes from a separate bias instance held on its running branch and checked
        against the beta-multiplier relation. The rows read the worst common-mode error over the last
        clock period before the read, and the gates at its two settled instants, against that bias.
-     - Planted fault tests/faults/dead_startup.patch (XSTART's gate tied to vss) must fail
-       startup_bias at every corner and range (signoff's faults check in CI)
-     - With the patch applied to a copy, the start bench at tt in H (`signoff sim`) prints bias_us = 999, and startup_bias fails.
-       The faults check of `signoff run` covers every corner and range in CI.
+     - Planted fault tests/faults/dead_startup.patch (XSTART's gate tied to vss) must fail the project
+       row bias_start_us, on the bias alone through the same ramp, at every corner and range
+       (signoff's faults check in CI)
+     - With the patch applied to a copy, the bias_start bench at tt (`signoff sim`) prints no bias_us in
+       either range, so bias_start_us fails as missing, while the clean project prints 0 us. A bias
+       that has not started also leaves every start figure unprinted. The faults check of
+       `signoff run` covers every corner and range in CI.
    * - 10
      - A synchroniser that resets to H stretches pu to 1.2 us in L, and a release on a clock edge
        races.
@@ -124,8 +127,9 @@ First review
      - start bench, which prints pu_fall_us, and range_change, which prints pu_cycles; the
        self-checking controller bench comes with the logic's own bench
      - pu falls 4 clocks after the release in L (10.8 us) and 18 in H (11.0 us, two synchroniser
-       cycles and the count of 16) at every corner (start.txt). The self-checking bench is not built
-       yet and is listed.
+       cycles and the count of 16) at every corner (start.txt). pug follows 2 clocks later in L
+       (11.2 us) and 8 in H (11.4 us), `signoff sim` of the start bench at the four corners. The
+       self-checking bench is not built yet and is listed.
    * - 11
      - No plain transmission gate conducts near 0.9 V at ss_cold (80 kΩ for 10/20 um), because the two
        thresholds add up to more than 1.62 V.
@@ -198,7 +202,7 @@ Second review
    * - 4
      - The start rows could pass while pu still held the nodes they measure.
      - rst_n is released a little after the ramp, and the start bench withholds its figures unless pu
-       has been low for at least one full clock period before the read window.
+       and pug have been low for at least one full clock period before the read window.
      - start bench at every corner in both ranges
      - The case held for the plan's bench. rst_n is released 112.4 ns after the ramp, pu falls at
        11.0 us (H) and 10.8 us (L), and no start figure is printed unless pu was low for a full clock

@@ -37,7 +37,8 @@ the power-up controller is SystemVerilog that runs inside ngspice through d_cosi
 ## Results
 
 Every locked row of the specification and the project's own rows, from the design runs of `make review`
-on the schematic in ngspice 45 (logs in build/review/, named in the last column). The worst figure is
+on the schematic in ngspice 45 (logs in build/review/, named in the last column), or from single
+`signoff sim` runs of the bench named there on the schematic. The worst figure is
 the one nearest its limit over the four corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and
 85 C; ff_hot at 1.98 V and 85 C) and over both ranges where the row has both. Nothing here comes from a
 model or an extracted layout yet. Pending rows are listed with their reasons in signoff/pending.
@@ -54,9 +55,9 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | ota_gain_mismatch | at least 55 dB in 8 samples | 72.1 dB, tt H | met | ota_mismatch.txt |
 | pm_diff | at least 55° | 81.5°, ss_cold H | met | ota.txt |
 | pm_cmfb | at least 50° | 81.3°, ff_hot H | met | ota.txt |
-| startup_bias | bias within 5% at most 2 us after the ramp | 0.55 us, ss_cold H | met | start.txt |
-| startup_cm | output common mode within 50 mV | 53.8 mV, ss_cold L | pending | start.txt |
-| startup_gates | floating gates within 10 mV | 27.8 mV, ss_cold L | pending | start.txt |
+| startup_bias | bias within 5% at most 2 us after the ramp | 0.45 us, ss_cold H | met | signoff sim, start |
+| startup_cm | output common mode within 50 mV | 48.0 mV, ss_cold H | met | signoff sim, start |
+| startup_gates | floating gates within 10 mV | 7.54 mV, ss_cold H | met | signoff sim, start |
 | noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 145.3 uV, ff_hot | met | ota.txt |
 | power_h | at most 3.0 mW, tt, H | 2.69 mW | met | filter.txt |
 | power_l | at most 0.9 mW, tt, L | 0.84 mW | met | filter.txt |
@@ -67,15 +68,17 @@ model or an extracted layout yet. Pending rows are listed with their reasons in 
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | pending | |
 | slew_ratio (stretch) | at least 6 | 1.45, ff_hot | unmet | ota.txt |
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 6.1 mV (3 sigma band -5.8 mV to 6.1 mV), tt H | met | offset.txt |
-| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 21.7 mV, ss_cold | met | filter.txt |
-| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 8.5 mV, ss_hot | met | filter.txt |
+| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 17.5 mV, ff_hot | met | signoff sim, range_change |
+| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 5.34 mV, ss_cold | met | signoff sim, range_change |
+| bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | met | signoff sim, bias_start |
 
 The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
 yet, so that row runs on the schematic and stays pending until the layout lands.
 
-The misses at ss_cold share two causes, which the design review table and the notes in doc/notes/ follow
-attempt by attempt. Near 0.9 V no plain transmission gate conducts at 1.62 V and -40 C, and the bias
-lines, vbn above all in range L, are still moving when pu falls there. Settling in H at the slow corners misses by about
+The misses at ss_cold follow from the mid-rail switches, which the design review table and the notes in
+doc/notes/ follow attempt by attempt. Near 0.9 V no plain transmission gate conducts at 1.62 V and -40 C.
+The start and range-change rows were run again with `signoff sim` after the two-step power-up release
+(pu, then pug for the floating gates), at the four corners in both ranges. Settling in H at the slow corners misses by about
 12% and is recorded in its own note.
 
 ## Plots

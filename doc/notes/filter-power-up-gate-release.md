@@ -45,8 +45,11 @@ All figures are from the schematic, `signoff sim signoff/biquad.toml BENCH --cor
 | start, ff_hot, L | | 19.1, 1.68 |
 | start, ff_hot, H | | 20.8, 1.02 |
 | range_change, ss_cold, H to L | 21.7, at most 8.5 | 16.9, 5.34 |
+| range_change, tt, H to L | | 16.7, 1.33 |
+| range_change, ss_hot, H to L | | 10.8, 0.97 |
+| range_change, ff_hot, H to L | | 17.5, 1.90 |
 
-bias_us from the start bench is 0 in L at every corner (the core is within 5% before the ramp ends) and 0.35 us to 0.45 us in H, the most at ss_cold. The bias_start bench prints bias_us = 0 at tt and ss_cold in both ranges, and prints no bias_us with the start-up fault applied to a copy of the project (tt, both ranges).
+bias_us from the start bench is 0 in L at every corner (the core is within 5% before the ramp ends) and 0.35 us to 0.45 us in H, the most at ss_cold. The bias_start bench prints bias_us = 0 at the four corners in both ranges, and prints no bias_us with the start-up fault applied to a copy of the project (tt, both ranges).
 
 The runs with pug 2 clocks after pu in H were made before the count in H was raised to 8, and the range-L runs give the same figures with either controller, because the range-L sequence is unchanged.
 
