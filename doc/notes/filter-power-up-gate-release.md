@@ -51,6 +51,8 @@ All figures are from the schematic, `signoff sim signoff/biquad.toml BENCH --cor
 
 bias_us from the start bench is 0 in L at every corner (the core is within 5% before the ramp ends) and 0.35 us to 0.45 us in H, the most at ss_cold. The bias_start bench prints bias_us = 0 at the four corners in both ranges, and prints no bias_us with the start-up fault applied to a copy of the project (tt, both ranges).
 
+With the final design the tone at tt in H gives 0.090 dB and -79.2 dBc, and power at tt in L is 0.845 mW (`signoff sim` of tone and power, schematic).
+
 The runs with pug 2 clocks after pu in H were made before the count in H was raised to 8, and the range-L runs give the same figures with either controller, because the range-L sequence is unchanged.
 
 With pu rather than pug on the line drive, the start bench at ss_cold in L gave 30.9 mV and 5.07 mV (a scratch copy of the project), so in that start the choice makes no difference to either figure.
