@@ -355,6 +355,7 @@ echo "junction_forward_v = $&junction_forward_v"
 * NON-OVERLAP
 * A boosted line is off once below threshold. The other phase conducts from the first of its plain
 * phase or boosted line rising through threshold, or its complement falling to threshold below vdd.
+* p1 and p1d start high, so their second rise is the one at the end of the second period.
 let complement_level = v(vdd)[0] - threshold
 let p1_off = -1
 let p2_off = -1
@@ -369,9 +370,9 @@ meas tran p2_plain when v(p2q)=$&threshold rise=2
 meas tran p2_boosted when v(p2g)=$&threshold rise=2
 meas tran p2_complement when v(p2dqb)=$&complement_level fall=2
 meas tran p2_off when v(p2g)=$&threshold fall=2
-meas tran p1_plain when v(p1q)=$&threshold rise=3
-meas tran p1_boosted when v(p1g)=$&threshold rise=3
-meas tran p1_complement when v(p1dqb)=$&complement_level fall=3
+meas tran p1_plain when v(p1q)=$&threshold rise=2
+meas tran p1_boosted when v(p1g)=$&threshold rise=2
+meas tran p1_complement when v(p1dqb)=$&complement_level fall=2
 let p2_on = smaller(smaller(p2_plain, p2_boosted), p2_complement)
 let p1_on = smaller(smaller(p1_plain, p1_boosted), p1_complement)
 let nonoverlap_ns = smaller(p2_on - p1_off, p1_on - p2_off)*1e9
