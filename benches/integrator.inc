@@ -43,6 +43,12 @@ Xbufp2d vdd vss p2d p2dq p2db clkbuf drive=8
 Xbst1d vdd vss p1d p1g clkboost side=7
 Xbst2d vdd vss p2d p2g clkboost side=7
 
+* DRIVER STATE AT THE OPERATING POINT
+* With p1d high from the start, the phase-1 line, its driver's precharge well and its pull-down
+* cascode node have no DC path, and at ss_cold the operating point then fails into the transient
+* fallback. They start at their precharged state instead, which the first p1d edge sets anyway.
+.ic v(p1g)={vdd} v(xbst1d.well)={vdd} v(xbst1d.x)={vdd - 0.5}
+
 * BIAS, OTA AND CMFB
 * The gates are released with pu, and the CMFB joins Cs to the outputs in phase 1, as in integrator 2.
 Xbias vdd vss rng vss vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias

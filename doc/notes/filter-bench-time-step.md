@@ -71,3 +71,5 @@ At the other corners the two starts agree (signoff sim range_change, schematic):
 The row range_change_gates (10 mV) therefore misses at ss_cold with the defined start. The figure moves by 4.7 mV with the start alone, so it was not a settled figure at that corner in either version. We kept the defined start and listed the row in signoff/pending.
 
 With KLU, range_change fell back to the transient operating point at ss_cold again, so that bench keeps the default solver.
+
+With the boosted drive of the mid-rail switches and the two-step release in the parent, the same defined start gives 1.14 mV at ss_cold (`signoff sim signoff/biquad.toml range_change --corner ss_cold --at range_l=0`, schematic), so the row is met and no longer listed.

@@ -64,3 +64,5 @@ The second design review allows the vcmi follower to run its 60 uA sink only whi
 ## What is left
 
 The longer pug in H costs common mode. During pu at ss_cold the output hold switches (plain transmission gates at vcm) do not conduct, so the outputs sit near 0.84 V instead of 0.90 V when pu falls. With the gates released 2 clocks later, the floating gates take up that error and the outputs reach 0.90 V within 600 ns. With 8 clocks, the outputs are left to the CMFB slice alone and are still 40 mV low at the read, which gives 48.0 mV against 50 mV. A hold that reaches vcm at ss_cold, which the mid-rail switch work must give, removes this trade.
+
+The count after a range change was later made 8 clocks in both directions, because a change to L is made while the clock still runs at 20 MHz (note on the pug count after a change to range L).

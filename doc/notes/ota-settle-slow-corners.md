@@ -34,3 +34,7 @@ At the slow corners the fitted time constant must fall from about 2.8 ns to abou
 - At ss_hot the tail is 270 uA, but gm/ID of every OTA device falls with temperature.
 
 More current at tt is not available, because the whole filter already takes about 2.7 mW of the 3 mW in H. The remaining option inside the power budget is a bias whose current rises at the slow corners relative to tt (for example a reference with a weaker temperature and process dependence than the beta multiplier), which is a larger change than this attempt.
+
+## Outcome
+
+Both attempts above were judged on a settle fixture that loaded the OTA with a second set of wide switches and a CMFB sharing its charge in the integrating phase, neither of which the parent has. With the fixture made a copy of integrator 2 of the parent, the same OTA and bias settle in 19.0 ns at ss_hot and 18.7 ns at ss_cold (note on the settle fixture load). The bias change proposed above was not needed for the row.
