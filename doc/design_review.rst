@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before and during the first cut. The first review produced thirteen
 findings, each folded into the plan. The second listed four cases found by reading the plan and the
-specification. Each row below gives the failing case, its severity, the fix or the reason for none,
+specification. A third round (R1 to R5) read the revised plan after the first cut, and a fourth read
+the changes that the second cut made to the plan while it was built. Each row below gives the failing case, its severity, the fix or the reason for none,
 the run that covers it and what that run showed. All figures come from the schematic in ngspice 45
 (`signoff sim` on signoff/biquad.toml, gmin 1e-15) unless a row says otherwise. Runs marked
 `make review` are the design runs of that target, made once and recorded here, failures too.
@@ -57,7 +58,9 @@ First review
      - t_ns in H: 22.5 at ss_hot (tau 2.70 ns) and 22.4 at ss_cold (tau 2.84 ns), so settle_h misses
        at both slow corners; 17.0 at tt and 13.4 at ff_hot. The sized gates give Ron·C of 0.27 ns at
        ss_hot (ota.txt, build/sizing/ron_summary.csv). Two attempts recorded in the note on settling at
-       the slow corners. Listed.
+       the slow corners. The second cut found that the settle fixture loaded the OTA more than the
+       parent does (third round, R1): with the fixture made a copy of integrator 2, t_ns is 19.0 at
+       ss_hot and 18.5 at ss_cold. Fixed.
    * - 4
      - The gain read at 0 Hz misses the boost, because Cb is open there.
      - Blocks ota_gain, ota_gain_mismatch
@@ -213,3 +216,162 @@ Second review
      - The case held for the plan's bench. rst_n is released 112.4 ns after the ramp, pu falls at
        11.0 us (H) and 10.8 us (L), and no start figure is printed unless pu was low for a full clock
        before the window (start.txt). Fixed.
+
+Third round: the plan after the first cut
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 24 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - Settle bench in H at ss_hot. A core that matches the OTA's gm devices still sets gm at k/R,
+       and the core resistor is 18% high there while the MIM unit is 13.6% high, so tau reaches
+       about 2.5 ns and the step 21.2 ns with the first cut's 3.9 ns outside the exponential part.
+     - Blocks settle_h
+     - Budget 2.5 ns at the slow corners and 2 ns outside the exponential part, tau at most 1.94 ns
+       at tt. Fallback: a core resistor made of a switched MIM unit.
+     - settle at every corner printing t_ns, tau_ns and outside_ns (`signoff run`), and at the
+       crossings (`make crossings`)
+     - The misses came from the bench. Its copy of integrator 2 hung C2 on a plate of its own with
+       80/160 um gates beside C4's 100/200 um gates, and its CMFB shared charge in the integrating
+       phase, none of which the parent does (note on the settle fixture load). With the fixture made a
+       copy of the parent: t_ns 18.5 (ss_cold), 19.0 (ss_hot), 14.6 (tt), 11.4 (ff_hot); tau 2.06,
+       2.13, 1.66 and 1.27 ns; outside_ns 4.2 to 4.6 at the slow corners, still twice the budget.
+       The bias and the OTA are unchanged. The switched-MIM fallback was not built: such a resistor
+       has no DC path, so the AC benches (ota_ac, loop, noise) would lose their bias. Fixed, with
+       1.0 ns of margin at ss_hot.
+   * - R2
+     - A clkboost on p1 or p2 for the CMFB sees only its small gates, so its capacitor lifts the line
+       to 2.8 V at 1.62 V and 3.4 V at 1.98 V.
+     - Breaks device ratings
+     - Exactly two boosted lines, on p1d and p2d. The CMFB's NMOS take them and its PMOS take p1dqb
+       and p2dqb. The boost capacitor is the parameter side of clkboost, 7 um against 0.23 mm of gates.
+     - switch bench printing boost_high_v at every corner (`signoff run`)
+     - 1.99 V at ss_cold, 1.96 V at ss_hot, 2.14 V at tt, 2.30 V at ff_hot and 2.32 V at ff_hot at
+       -40 C (`signoff sim` of the switch bench). Fixed.
+   * - R3
+     - Every mid-rail NMOS sees 2.15 V to 2.39 V from gate to body, and the precharge pfet's drain
+       junction is forward biased by the whole boost.
+     - Breaks device ratings
+     - The oxide rule is gate to channel while a switch conducts and every terminal pair while it is
+       off. The precharge well rests at vdd and is lifted with the line by its own small kick (a
+       cross-coupled pair between q and the line still left 0.39 V). The pull-down cascode sits in its
+       own p-well on deep n-well.
+     - switch bench printing gate_channel_v, off_terminal_v and junction_forward_v at every corner
+       (project rows, `signoff run`)
+     - gate_channel_v 1.46 V to 1.81 V and junction_forward_v 0.11 V to 0.15 V, both met.
+       off_terminal_v misses at ff_hot with 2.057 V against 1.98 V, from edge excursions of
+       rail-to-rail nodes at 1.98 V (2.006 V on every switch pfet from the phase buffers' own dip),
+       not from the lifted lines (note on the boosted drive of the mid-rail switches). Listed.
+   * - R4
+     - The boost cost 0.06 mW in L in the first cut, so two more drivers would put power_l near
+       0.91 mW.
+     - Threatens power_l
+     - Budget 0.87 mW in L with two boosted lines. Optionally run the vcmi sink at 60 uA only while pu
+       is high.
+     - power bench at tt in both ranges, split by branch with the boosted drivers as their own branch
+       (`signoff run`)
+     - H: 2.71 mW (OTA 1 1.03, OTA 2 1.05, phase buffers 0.13, boosted drivers 0.21, bias and the rest
+       0.29). L: 0.846 mW, of which the drivers take 0.075 mW. A vcmi sink cut to 30 uA after pu
+       raised startup_gates at ss_cold in H to 11.5 mV (note on the gate release), so it was not
+       adopted. Held.
+   * - R5
+     - At ff_hot with a 2 GΩ pseudo-resistor and 1 pF on the M3 gates fp is about 71 Hz, so the 1 kHz
+       read is only 14 times fp.
+     - Degrades the ota_gain reading and noise_h margin
+     - R (Cb + Cgg) at least 3.2 ms at every corner.
+     - ota_ac printing fp_hz at every corner (`signoff sim`) and crossing (`make crossings`)
+     - fp 9.8 Hz to 17.4 Hz at the four corners and 11.1 Hz to 17.0 Hz at the five crossings in both
+       ranges. The plateau gain stays at 67.4 dB or more and the 0 Hz gain at 60.4 dB or more. Held.
+
+Fourth round: changes made while building the second cut
+--------------------------------------------------------
+
+Three changes departed from the plan. The controller runs in the benches as XSPICE gates that Yosys
+maps from the same RTL, in place of d_cosim, because the Icarus shim cannot step back after a rejected
+step and any XSPICE device holds ngspice at trtol 1 unless the deck sets xtrtol (note on the time step
+of the whole-filter benches). pug falls a count of clocks after pu that depends on the sequence (note
+on the gate release). The precharge well of clkboost is lifted by its own kick instead of a
+cross-coupled pair (note on the boosted drive). One independent reader, with the specification, the
+plan, the earlier reviews and the netlists, worked these through by reading and hand calculation and
+one short run of the switch bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 24 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - The switch bench stopped at three periods, and with p1 now starting high its third p1 rise fell
+       on the last time point, so nonoverlap_ns was never printed.
+     - Blocks switch_nonoverlap, and with it the other switch rows
+     - Read the second p1 edge, which closes the second period.
+     - switch bench at the four corners (`signoff run`)
+     - nonoverlap_ns 0.82 ns (ss_cold) to 0.91 ns (ff_hot), and every switch figure printed. Fixed.
+   * - 2
+     - After a change from H to L made at 20 MHz, pug fell 2 clocks of 50 ns after pu, because the
+       count came from the new range.
+     - Threatens range_change_gates and range_change_cm
+     - The count after reset keeps 2 clocks, and every count started by a range change holds pug 8
+       clocks (note on the pug count after a change to range L).
+     - range_change at the four corners, printing the pu and pug falls (`signoff run`)
+     - pug now falls at 5.2 us, after the clock slows and a full clock before the read window.
+       gate_error_mv 1.1 to 2.9 and cm_error_mv 25.1 to 35.8, both met. Fixed.
+   * - 3
+     - The delayed-phase switches give Ron·C of 0.76 ns to 0.82 ns at ss_cold, about three times a
+       tenth of the time constant.
+     - Could block settle_h and the tone at ss_cold
+     - None. The plan sizes the switches at ss_hot, and three times the width would triple the charge
+       kicked into the OTA outputs.
+     - settle and tone at ss_cold with the parent's switches (`signoff run`)
+     - settle 18.5 ns and tone 0.095 dB and -79.5 dBc at ss_cold, both met. Held without a change.
+
+Checked without a fault: the controller's counts after reset in both ranges (pu and pug fall at 10.8 us
+and 11.2 us in L, 11.0 us and 11.4 us in H), the reset values of every flop of the gate netlist, the
+bias line drive logic and its release after the gate switches open, the boosted level and the precharge
+well kick at tt, the CMFB's phases, and the gate load of each boosted line (0.23 mm).
+
+Crossings
+---------
+
+`make crossings` ran the shortest bench of each block once at the five crossings of review/review.toml
+(ss_cold_low_rc, ff_hot_low_vdd, ff_hot_high_rc, ff_cold and ff_cold_low_vdd) in both ranges, on the
+schematic (build/review/crossings.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Bench
+     - Figures over the five crossings
+     - Outcome
+   * - ota_ac
+     - plateau gain 67.4 dB (ff_hot_low_vdd, H) to 75.7 dB, fp 11.1 Hz to 17.0 Hz
+     - ota_gain met, fp under 50 Hz
+   * - loop
+     - pm_diff 80.2° (ss_cold_low_rc, H) or more, pm_cmfb 81.0° or more
+     - pm_diff and pm_cmfb met
+   * - settle
+     - H: 12.5 ns to 17.1 ns (ff_hot_high_rc, tau 1.95 ns); L: 29.4 ns to 44.3 ns
+     - settle_h and settle_l met
+   * - switch
+     - boosted line 1.89 V to 2.35 V (ff_cold), gate to channel 1.40 V to 1.86 V, junction forward bias
+       0.08 V to 0.19 V, non-overlap 0.82 ns or more; off-state terminal pairs 2.047 V at ff_cold and
+       2.058 V at ff_hot_high_rc
+     - off-state terminal pairs miss at the two crossings at 1.98 V, as at ff_hot, and stay listed under
+       that row; the rest met
+   * - bias_start
+     - 0 us in both ranges
+     - met
