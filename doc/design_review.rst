@@ -243,7 +243,7 @@ Third round: the plan after the first cut
        80/160 um gates beside C4's 100/200 um gates, and its CMFB shared charge in the integrating
        phase, none of which the parent does (note on the settle fixture load). With the fixture made a
        copy of the parent: t_ns 18.5 (ss_cold), 19.0 (ss_hot), 14.6 (tt), 11.4 (ff_hot); tau 2.06,
-       2.13, 1.66 and 1.27 ns; outside_ns 4.2 to 4.6 at the slow corners, still twice the budget.
+       2.13, 1.66 and 1.27 ns; outside_ns 4.2 at both slow corners, still twice the budget.
        The bias and the OTA are unchanged. The switched-MIM fallback was not built: such a resistor
        has no DC path, so the AC benches (ota_ac, loop, noise) would lose their bias. Fixed, with
        1.0 ns of margin at ss_hot.
@@ -375,3 +375,20 @@ schematic (build/review/crossings.txt).
    * - bias_start
      - 0 us in both ranges
      - met
+
+Mismatch at the cold corner
+---------------------------
+
+`make mismatch` ran eight fixed-seed mismatch samples of the tone in H and of the start in L at ss_cold,
+on the schematic (build/review/mismatch_tone.txt and mismatch_start.txt).
+
+- Tone: gain 0.092 dB to 0.098 dB and THD -84.4 dBc to -78.4 dBc. The worst sample (sample 2,
+  -78.4 dBc) keeps 18 dB of margin.
+- Start in L: cm_error_mv 27.1 to 44.4 (worst, sample 5) and gate_error_mv 2.2 to 13.0 (worst,
+  sample 2) in the five samples that printed. Three of the eight gate errors lie above 10 mV
+  (10.3, 11.0 and 13.0). Three samples printed nothing, because the bias was 5.2% to 8.3% from the
+  reference at the read. The bench takes its reference current and its gate lines from a second bias
+  instance, and under mismatch that instance draws its own mismatch, so these figures mix the
+  difference between two biases with the error of the floating gates. We have not separated the two,
+  so the start rows under mismatch are open, and the bench needs a reference that shares the
+  device's own lines before they can be judged there.

@@ -94,17 +94,16 @@ extracted layout.
 
 ![250 kHz tone at tt](doc/plots/tone_tt.png)
 
-The tone run of `make plots` that drew this plot gave 0.091 dB and -80.8 dBc on the schematic. The output is valid at the end of each
+The tone run of `make plots` that drew this plot gave 0.092 dB and -97.1 dBc on the schematic. The output is valid at the end of each
 clock period, where the samples are taken. When p2 rises, the feedback capacitors that were reset to vcm
 in p1 join the output and pull it about 0.18 V towards zero, and the OTA restores it within the phase.
 
 ![Switch on-resistance against signal voltage](doc/plots/switch_ron.png)
 
 Near 0.9 V neither device of a plain transmission gate conducts well at ss_cold, where `make sizing`
-(schematic) gives a peak of 9.96 kohm for 80/160 um. The mid-rail switches therefore take their nfet
-gates from boosted lines, which give 653 ohm for the 24/48 um input switches at ss_cold and 195 ohm at
-ss_hot. The plot in doc/plots/ still shows the first-cut switches, and `make plots` redraws it with
-the adopted sizes.
+(schematic) gives a peak of 9.96 kohm for the first cut's 80/160 um gates (dotted). The mid-rail switches
+therefore take their nfet gates from boosted lines, which give 653 ohm for the 24/48 um input switches at
+ss_cold and 195 ohm at ss_hot, and 290 ohm and 86 ohm for the 54/108 um switches of the C2 and C4 plate.
 
 ![gm/ID against current density](doc/plots/gmid_tt.png)
 

@@ -10,7 +10,7 @@ settle_h missed at the slow corners through two recorded attempts (22.5 ns at ss
 
 ## Fix
 
-settle.sp and slew.sp now include one fixture, benches/integrator.inc, which copies integrator 2 of the parent: the boosted lines from two clkboost drivers, the shared C2 and C4 plate on 54/108 um gates, the CMFB on the swapped delayed phases, and every MIM with its top plate on the OTA side. The 12-unit step branch takes the 54/108 um gates that the parent gives its 12-unit plate. The OTA and the bias did not change. The slew bench's load figure drops from 4.37 pF to 4.27 pF, because Cs no longer loads the output while it integrates.
+settle.sp and slew.sp now include one fixture, benches/integrator.inc, which copies integrator 2 of the parent: the boosted lines from two clkboost drivers, the shared C2 and C4 plate on 54/108 um gates, the CMFB on the swapped delayed phases, and every MIM with its top plate on the OTA side. The 12-unit step branch takes the 54/108 um gates that the parent gives its 12-unit plate. The OTA and the bias did not change. With p1d high from the start, the phase-1 driver's line, its precharge well and its pull-down cascode node have no DC path, and at ss_cold the operating point fell into ngspice's transient fallback, so the fixture starts them at their precharged state with .ic. The slew bench's load figure drops from 4.37 pF to 4.27 pF, because Cs no longer loads the output while it integrates.
 
 ## Runs
 
@@ -19,10 +19,10 @@ settle.sp and slew.sp now include one fixture, benches/integrator.inc, which cop
 | Corner | t_ns, H | tau_ns, H | outside_ns, H | t_ns, L |
 |---|---|---|---|---|
 | tt | 14.6 | 1.66 | 3.21 | 36.6 |
-| ss_cold | 18.7 | 2.05 | 4.62 | 47.0 |
+| ss_cold | 18.5 | 2.06 | 4.22 | 46.8 |
 | ss_hot | 19.0 | 2.13 | 4.23 | 47.4 |
 | ff_hot | 11.4 | 1.27 | 2.66 | 28.0 |
 
 The old fixture gave 22.5 ns with tau 2.70 ns at ss_hot. Two scratch variants of the new fixture at ss_hot (ngspice on a copy of the run folder's deck, schematic) separate the causes. With the CMFB unswapped the step took 19.4 ns (tau 2.18 ns), and with plain 100/200 um gates on p1dq and p2dq it took 19.8 ns (tau 2.22 ns), so most of the gain comes from the second switch set that the old copy hung on the output.
 
-outside_ns is t_ns less 6.91 tau_ns, the time outside the exponential part. It is still 4.2 ns to 4.6 ns at the slow corners against the 2 ns of the plan's budget, and the row is met through a time constant of 2.13 ns, under the 2.5 ns budget. The margin at ss_hot is 1 ns.
+outside_ns is t_ns less 6.91 tau_ns, the time outside the exponential part. It is still 4.2 ns at the slow corners against the 2 ns of the plan's budget, and the row is met through a time constant of 2.13 ns, under the 2.5 ns budget. The margin at ss_hot is 1 ns.
