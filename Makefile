@@ -60,7 +60,7 @@ review: setup build
 	mkdir -p build/review
 	signoff sim $(CONFIG) cm_step --corner tt --at range_l=0,1 2>&1 | tee build/review/cm_step.txt
 	signoff sim $(CONFIG) ota_ac ota_op loop settle slew noise --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 2>&1 | tee build/review/ota.txt
-	signoff sim $(CONFIG) tone range_change power --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 2>&1 | tee build/review/filter.txt
+	signoff sim $(CONFIG) tone range_change power switch --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 2>&1 | tee build/review/filter.txt
 	signoff sim $(CONFIG) start bias_start --corner $(subst $(eval) ,$(comma),$(CORNERS)) --at range_l=0,1 --samples 0 2>&1 | tee build/review/start.txt
 	signoff sim $(CONFIG) ota_ac --corner tt --samples 8 --at range_l=0,1 2>&1 | tee build/review/ota_mismatch.txt
 	signoff sim $(CONFIG) offset --corner tt --samples 12 --at range_l=0 2>&1 | tee build/review/offset.txt
