@@ -115,8 +115,8 @@ source $ROOT/benches/gate_read.ctl
 if pu_ok = 1 & rng_ok = 1
   echo "pu_cycles = $&pu_cycles"
   if pug_fall < 90
-    let pug_cycles = (pug_fall - pu_rise)/50n
-    echo "pug_cycles = $&pug_cycles"
+    let pug_fall_us = pug_fall*1e6
+    echo "pug_fall_us = $&pug_fall_us"
   end
   if cm_worst < 90
     let cm_error_mv = cm_worst*1e3
