@@ -15,7 +15,7 @@ The two middle lines were run on two separate branches that each held one of the
 
 ## Cause
 
-Not settled yet. With pug held 8 clocks after pu, the floating gates stay on their bias lines while the loop already runs with the summing nodes at their clocked operating point, and they are released from there. Under mismatch each half reaches a different operating point, so the gates of the two halves start from different summing-node voltages and the class-AB sources carry that difference until the pseudo-resistors pull it out (milliseconds). The offset bench averages the output from 4 us to 5 us, well inside that time.
+Not checked by a probe run yet. Our reading is this. While pug holds the floating gates on their lines, the loop already runs, and the class-AB sources carry fixed currents, so each OTA settles its summing nodes at the offset of its pair alone, with the mismatch of the folded sources referred through gm1. When pug falls nothing moves, because the gates leave the lines at the voltage they already had, and the OTA keeps that offset. With one pu, the summing nodes were released from vcmi with no difference between the halves, so the move to the final offset coupled through Cb onto the gates, and the sources' mismatch was referred through gm1 + gm3 + gm9, about three times gm1. That ratio matches the growth of the spread. The offset bench averages the output from 4 us to 5 us, long before the pseudo-resistors (milliseconds) could pull the gates back.
 
 ## Fix
 
