@@ -104,3 +104,7 @@ startup_gates still misses at ss_cold, for the bias-line cause of the note on mi
 `signoff sim signoff/biquad.toml power --corner tt --at range_l=0` and `--at range_l=1` (schematic) give 2.69 mW in H and 0.85 mW in L, the same as with plain gates (2.69 mW and 0.84 mW in the review runs), against 2.87 mW and 0.85 mW for the first cut's boosted 80/160 um gates. In H the phase buffers now take 0.13 mW instead of 0.30 mW, and the two drivers fall in the bench's remainder with the bias (0.50 mW against 0.33 mW). The power bench does not yet report the drivers as a branch of their own.
 
 Both sensitivities have since gone. The benches run the controller as XSPICE gates, which step back with ngspice on a rejected step (note on the time step of the whole-filter benches), and p1 and p1d start high, so every plate has a closed switch at the operating point. The switch bench at the four corners now converges without the transient fallback, and its second p1 edge is the one at the end of the second period.
+
+### Switch bench without figures after the phases changed
+
+Once the benches' phases started with p1 and p1d high, the bench's third p1 rise fell on the last time point of its three-period run, so the non-overlap measures found nothing and the bench printed no figure at all. `signoff run signoff/biquad.toml` on the schematic reported the four switch rows as not measured at every corner. The bench now reads the second p1 rise, which closes the second period, and `signoff sim signoff/biquad.toml switch --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0` printed every figure again (nonoverlap_ns 0.82 ns to 0.91 ns).
