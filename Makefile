@@ -1,17 +1,18 @@
 # Baseband biquad: build, main job, tests and the longer design runs
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl gates sizing tone test pytest signoff pending review crossings mismatch plots clean
+.PHONY: setup build rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots clean
 
 # SET-UP AND BUILD
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl gates sizing
+build: rtl gates layout extract sizing
 
 rtl: build/rtl/biquad_ctrl.vvp
 
@@ -28,6 +29,24 @@ build/ctrl/biquad_ctrl.json: rtl/biquad_ctrl.sv rtl/biquad_ctrl_gates.ys
 
 build/ctrl/biquad_ctrl.spice: build/ctrl/biquad_ctrl.json rtl/gates_xspice.py
 	$(PYTHON) rtl/gates_xspice.py $< $@ --top biquad_ctrl --reset rst_n
+
+# The OTA core is drawn by its script; the GDS is never committed.
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	mkdir -p build/gds
+	$(PYTHON) layout/ota.py $@
+
+# The filter's rows simulate Magic's extraction of the OTA with its parallel fingers merged into one
+# instance each, which keeps every extracted capacitor and runs the whole-filter benches at the
+# schematic's speed.
+extract: build/extracted/ota_merged.spice
+
+build/extracted/ota.spice: build/gds/ota.gds cells/ota.spice signoff/ota.toml
+	signoff extract signoff/ota.toml ota -D merged=
+
+build/extracted/ota_merged.spice: build/extracted/ota.spice cells/ota.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< cells/ota.spice $@
 
 sizing:
 	$(PYTHON) sizing/gmid_sweep.py --jobs 4
@@ -82,11 +101,13 @@ mismatch: setup build
 	signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 --out build/review/mismatch_start 2>&1 | tee build/review/mismatch_start.txt
 
 # DATASHEET PLOTS
-# The tone at tt and the sizing tables, drawn into doc/plots/ by doc/plots/draw.py.
+# The tone at tt and the sizing tables, drawn into doc/plots/ by doc/plots/draw.py, and the OTA's
+# layout by doc/plots/layout.py, which needs KLayout's Python module.
 plots: setup build
 	$(PYTHON) -m pip install --quiet -r doc/plots/requirements.txt
 	signoff sim $(CONFIG) tone --corner tt --at range_l=0
 	$(PYTHON) doc/plots/draw.py --tone build/signoff/biquad.sim.tone/spec/tone/tt_range_l_0.0/tone.raw
+	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/ota.gds doc/plots/ota_layout.png
 
 clean:
 	rm -rf build

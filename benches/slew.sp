@@ -20,7 +20,7 @@ OTA slew rate on a large differential step in its integrator, range from range_l
 * The load per side is the sum of the bench's capacitors at typical: CB and C4 in series with the
 * step branch and the OTA input (1.94 pF), C2 (1.03 pF), the next stage (1 pF) and the CMFB's Cc (0.3 pF),
 * because the CMFB joins Cs to the outputs only in phase 1.
-* The tail current is read from the device, so this bench runs on the schematic only.
+* The tail current is read from XMT by name, which the merged extracted netlist keeps.
 .control
 set num_threads=1
 option gmin=1e-15

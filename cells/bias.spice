@@ -59,13 +59,13 @@ XLCPOFF vcpx boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * TAIL LINES
 * Each tail replica sits under a pair replica whose gate is vcmi, so its VSD is the OTA tail drop.
 XRT1 tail1 vtail1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMT, 10 uA
-XRT1P vtail1 vcmi tail1 tail1 sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at the full replica current
+XRT1P vtail1 vcmi tail1 tail1 sky130_fd_pr__pfet_01v8 w=6.5 l=0.3 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two pair fingers at the full replica current, at the current density of XM1
 XST1A vtail1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
 XST1B vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
 XST1C vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
 XST1D vtail1 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 4
 XRT2 tail2 vtail2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XRT1
-XRT2P vtail2 vcmi tail2 tail2 sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XRT1P
+XRT2P vtail2 vcmi tail2 tail2 sky130_fd_pr__pfet_01v8 w=6.5 l=0.3 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XRT1P
 XST2A vtail2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 1, 2.5 uA
 XST2B vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 2
 XST2C vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slice 3
@@ -76,7 +76,7 @@ XST2D vtail2 nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * The summing nodes follow vcmi through the sampling plates and carry the floating gates with them, so a
 * vcmi step that outlasts pu would shift the OTA currents until the pseudo-resistors catch up (ms).
 XRD vdd xcm vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kohm, 0.3 V tail drop at 20 uA in both ranges
-XRCM xcm cmref cmref xcm sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two fingers of XM1 at 10 uA
+XRCM xcm cmref cmref xcm sky130_fd_pr__pfet_01v8 w=6.5 l=0.3 m=2 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two pair fingers at 10 uA, at the current density of XM1
 XSDROP xcm nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 10 uA
 XSCM cmref nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA for XRCM and 5 uA from the level shift
 

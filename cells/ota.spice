@@ -2,8 +2,8 @@
 
 * TAIL AND INPUT PAIR
 XMT tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=30 mult=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 300 uA, gm/ID 8, pfet L 1 tt, vdsat 0.22 V under a 0.3 V drop
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 uA, gm/ID 14.6, pfet L 0.35 tt, short L for a small gate area and input capacitance
-XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.35 m=30 mult=30 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ copy of XM1
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ 150 uA, pfet L 0.3, short L for a small gate area, since the input capacitance sets the noise gain; 16 two-finger units for the ABBA array
+XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ copy of XM1
 
 * NMOS FOLDED SOURCES
 XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 mult=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
@@ -12,8 +12,8 @@ XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479
 XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
 
 * CASCODES
-XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 mult=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 150 uA, gm/ID 12, nfet L 0.5 tt
-XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=15 mult=15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM7
+XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ 150 uA, gm/ID 12, nfet L 0.5 tt; eight two-finger units
+XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ copy of XM7
 XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
 XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
 
@@ -22,10 +22,10 @@ XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.
 XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
-XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, alpha 0.92 on XM3 at tt
-XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, alpha 0.87 on XM9 at tt
-XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ copy of XCB1
-XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ copy of XCB2
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=7 mult=7 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
+XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=10 mult=10 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
+XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=7 mult=7 $ copy of XCB1
+XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=10 mult=10 $ copy of XCB2
 
 * PSEUDO-RESISTORS
 * Bodies sit on the bias line in their own p-well (deep n-well), so the junctions on a floating gate
@@ -41,10 +41,4 @@ XMS2 gn_outp pug vbn vbn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMS3 gp_outn pug vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
 XMS4 gp_outp pug vbp vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMS1
 
-* WIRE LOAD
-Cwoutp outp vss 5f $ estimate, 100 um of met1; removed once drawn
-Cwoutn outn vss 5f $ estimate, 100 um of met1; removed once drawn
-Cwfoldp foldp vss 2f $ estimate, 40 um of met1; removed once drawn
-Cwfoldn foldn vss 2f $ estimate, 40 um of met1; removed once drawn
-Cwtail tail vss 3f $ estimate, 60 um of met1; removed once drawn
 .ends

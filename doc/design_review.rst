@@ -392,3 +392,57 @@ on the schematic (build/review/mismatch_tone.txt and mismatch_start.txt).
   difference between two biases with the error of the floating gates. We have not separated the two,
   so the start rows under mismatch are open, and the bench needs a reference that shares the
   device's own lines before they can be judged there.
+
+Layout of the OTA core
+----------------------
+
+The OTA core is drawn by layout/ota.py and judged by `signoff run signoff/ota.toml`: DRC in Magic's
+full rules and the kit's KLayout deck, LVS in netgen, capacitance-only extraction and ota_gain on the
+extracted netlist. Every row of signoff/biquad.toml whose bench holds an OTA runs on the same extracted
+netlist with its parallel fingers merged (note on the run time of the extracted OTA). The layout fault
+(tests/faults/open_pair_drain.patch) leaves off the drain strap of one input-pair unit and is caught by
+LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Case
+     - What was run or read, and what it showed
+     - Outcome
+   * - Finger counts against the model bins
+     - The kit's pfet_01v8 bins were read before a run: 16 fingers of 6.9 um for XM9 to XM12 fall in
+       another bin than the 7.35 um bias replica
+     - Kept 15 fingers of 7.35 um, with single units at the row's ends (note on the model bins)
+   * - Coupling onto the floating gates
+     - `signoff extract`: cmc 6.35 fF to gn_outn against 2.05 fF to gn_outp with the control bus at the
+       edge
+     - Control buses between the two floating-gate buses, 4.9 fF to each after the wider gate-bus pitch
+       (note on bus coupling)
+   * - Whole-filter run time on the extracted OTA
+     - Tone at tt, H: 676 s with one instance per finger, against about 300 s on the schematic
+     - Fingers merged into named instances, run time back to that of the schematic
+   * - noise_h on the extracted OTA
+     - First whole run: 150.75 uV at ff_hot, H, with the OTA's input capacitance at 971 fF against
+       754 fF on the schematic. The largest additions are the bottom plates of Cb to substrate
+       (about 55 fF on inp), the coupling between the inp and inn plates, and some 40 fF of wiring on
+       each floating gate, which lowers the coupling ratio
+     - Input pair and its replicas shortened from L 0.35 um to 0.3 um, wider space between the inp and
+       inn plates, a tail bus between the inp and inn gate buses, and a wider gate-bus pitch: input
+       capacitance 917 fF and noise 148.9 uV at ff_hot (`signoff sim ... noise --corner ff_hot`)
+
+Crossings and mismatch on the extracted OTA
+-------------------------------------------
+
+The crossing and cold mismatch runs of the sections above were made again with the OTA extracted from
+its final layout (the commands of `make crossings` and `make mismatch`, logs in build/review/).
+
+- Crossings: ota_gain 65.4 dB or more (ff_hot_low_vdd, H), fp 7.2 Hz to 10.7 Hz, pm_diff 79.6° or more
+  and pm_cmfb 81.2° or more (ss_cold_low_rc, H). settle in H took 12.7 ns to 17.4 ns (ff_hot_high_rc,
+  tau 2.02 ns) and in L 27.8 ns to 44.2 ns. The switch and bias_start figures hold no OTA and are those
+  of the earlier table. Every OTA row is met at the five crossings.
+- Tone at ss_cold, eight samples: gain 0.091 dB to 0.096 dB and THD -84.9 dBc to -78.3 dBc (sample 2).
+- Start at ss_cold in L, eight samples: six printed, with cm_error_mv 22.0 to 48.6 (sample 3) and
+  gate_error_mv 3.8 to 10.9 (sample 3, the only one above 10 mV). Samples 2 and 6 printed nothing,
+  because their bias was too far from the bench's reference bias at the read. The bench still takes its
+  reference from a second bias instance with its own mismatch, so start_mismatch stays open.

@@ -10,7 +10,8 @@ class AB folded-cascode operational amplifier", Section 3).
 
 Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and
 the power-up controller is SystemVerilog. The whole-filter benches run the controller inside ngspice as
-XSPICE digital gates that Yosys maps from the same RTL (`make gates`).
+XSPICE digital gates that Yosys maps from the same RTL (`make gates`). The OTA core is drawn by a gdstk
+script (`make layout`), and every bench that holds an OTA simulates its extracted netlist.
 
 ## Block diagram
 
@@ -39,62 +40,107 @@ XSPICE digital gates that Yosys maps from the same RTL (`make gates`).
 ## Results
 
 Every locked row of the specification and the project's own rows, from `signoff run
-signoff/biquad.toml` on the schematic in ngspice 45 (build/signoff/biquad/spec/table.md). The worst figure
-is the one nearest its limit over the four corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V
-and 85 C; ff_hot at 1.98 V and 85 C) and over both ranges where the row has both. Nothing here comes from
-a model or an extracted layout yet. Pending rows are listed with their reasons in signoff/pending.
+signoff/biquad.toml` in ngspice 45 (build/signoff/biquad/spec/table.md). Every bench that holds an OTA
+runs on the OTA extracted from its layout (capacitance only, fingers merged), and every other block is
+simulated from its schematic. The switch rows and bias_start_us come from benches without an OTA, so
+they are schematic figures. The worst figure is the one nearest its limit over the four corners (tt;
+ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_hot at 1.98 V and 85 C) and over both ranges
+where the row has both. Nothing here comes from a model. Pending rows are listed with their reasons in
+signoff/pending.
 
-| Row | Limit | Worst figure | Status |
-|---|---|---|---|
-| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.092 dB | met |
-| filter_thd_typ | THD at most -60 dBc, tt | -97.1 dBc | met |
-| filter_gain | 250 kHz gain within ±0.5 dB | 0.095 dB, ss_cold | met |
-| filter_thd | THD at most -60 dBc | -76.2 dBc, ff_hot | met |
-| settle_h | 0.1% settling at most 20 ns, H | 19.0 ns, ss_hot | met |
-| settle_l | 0.1% settling at most 80 ns, L | 47.4 ns, ss_hot | met |
-| ota_gain | plateau gain at least 55 dB | 68.1 dB, ff_hot H | met |
-| ota_gain_mismatch | at least 55 dB in 8 samples | 72.2 dB, tt H | met |
-| pm_diff | at least 55° | 81.5°, ss_cold H | met |
-| pm_cmfb | at least 50° | 81.3°, ff_hot H | met |
-| startup_bias | bias within 5% at most 2 us after the ramp | 0.45 us, ss_cold H | met |
-| startup_cm | output common mode within 50 mV | 38.9 mV, ff_hot L | met |
-| startup_gates | floating gates within 10 mV | 4.26 mV, ss_cold H | met |
-| noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 145.3 uV, ff_hot | met |
-| power_h | at most 3.0 mW, tt, H | 2.71 mW | met |
-| power_l | at most 0.9 mW, tt, L | 0.846 mW | met |
-| model_corner_h, model_corner_l | fs/20 within 5% | not built | pending |
-| model_agreement | model minus transistors within ±0.3 dB | not built | pending |
-| ctrl_bench, ctrl_reset | no failed check, no unknown output | not built | pending |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | pending |
-| slew_ratio (stretch) | at least 6 | 1.64, ss_hot | unmet |
-| offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 19.4 mV (band -18.7 mV to 19.4 mV), tt H | unmet |
-| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 35.8 mV, ff_hot | met |
-| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 2.86 mV, ff_hot | met |
-| bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | met |
-| switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.81 V, ff_hot | met |
-| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | pending |
-| switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | met |
-| switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | met |
+| Row | Limit | Worst figure | OTA | Status |
+|---|---|---|---|---|
+| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.091 dB | extracted | met |
+| filter_thd_typ | THD at most -60 dBc, tt | -97.2 dBc | extracted | met |
+| filter_gain | 250 kHz gain within ±0.5 dB | 0.094 dB, ss_cold | extracted | met |
+| filter_thd | THD at most -60 dBc | -75.4 dBc, ff_hot | extracted | met |
+| settle_h | 0.1% settling at most 20 ns, H | 19.3 ns, ss_hot | extracted | met |
+| settle_l | 0.1% settling at most 80 ns, L | 48.0 ns, ss_hot | extracted | met |
+| ota_gain | plateau gain at least 55 dB | 66.0 dB, ff_hot H | extracted | met |
+| ota_gain_mismatch | at least 55 dB in 8 samples | 69.7 dB, tt H | extracted | met |
+| pm_diff | at least 55° | 80.9°, ss_cold H | extracted | met |
+| pm_cmfb | at least 50° | 81.4°, ff_hot H | extracted | met |
+| startup_bias | bias within 5% at most 2 us after the ramp | 0.45 us, ss_cold H | extracted | met |
+| startup_cm | output common mode within 50 mV | 35.5 mV, ff_hot L | extracted | met |
+| startup_gates | floating gates within 10 mV | 4.54 mV, ss_cold H | extracted | met |
+| noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 148.9 uV, ff_hot | extracted | met |
+| power_h | at most 3.0 mW, tt, H | 2.71 mW | extracted | met |
+| power_l | at most 0.9 mW, tt, L | 0.846 mW | extracted | met |
+| model_corner_h, model_corner_l | fs/20 within 5% | not built | | pending |
+| model_agreement | model minus transistors within ±0.3 dB | not built | | pending |
+| ctrl_bench, ctrl_reset | no failed check, no unknown output | not built | | pending |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | | pending |
+| slew_ratio (stretch) | at least 6 | 1.55, ss_hot | extracted | unmet |
+| offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 15.3 mV (band -14.0 mV to 15.3 mV), tt H | extracted | unmet |
+| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 32.8 mV, ff_hot | extracted | met |
+| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 2.51 mV, ff_hot | extracted | met |
+| bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | none | met |
+| switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.81 V, ff_hot | none | met |
+| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | none | pending |
+| switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | none | met |
+| switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | none | met |
 
-The OTA's own configuration, signoff/ota.toml, holds ota_gain for the drawn OTA. The OTA is not drawn
-yet, so that row runs on the schematic and stays pending until the layout lands.
+The OTA's own configuration, signoff/ota.toml, judges the layout and holds ota_gain on the extracted
+OTA (66.0 dB at ff_hot in H, the same figure as above). It gives SIGNOFF PASS.
 
 The mid-rail switches take their nfet gates from two boosted lines, which is what closes the main
 figure at ss_cold (note on the boosted drive of the mid-rail switches). The floating gates are released
 by pug a count of clocks after pu, at the summing nodes' clocked operating point, and the bias lines are
 driven harder until then in range L (note on the gate release). The off-state terminal row misses at
 ff_hot on edge excursions of rail-to-rail nodes at 1.98 V, and the offset stretch row grew with the
-two-step release. Both are listed with their notes.
+two-step release. Both are listed with their notes. The extracted OTA raised the input capacitance and
+with it the noise, which the shorter input pair brought back under its limit with 0.7% to spare at
+ff_hot (note on input noise on the extracted OTA).
+
+## Layout
+
+The OTA core is drawn by layout/ota.py, a gdstk script written for this cell, which `make layout` runs
+into build/gds/ota.gds. The GDS is built in CI and never committed. The core is 127.5 um by 144.6 um.
+
+![Layout of the OTA core](doc/plots/ota_layout.png)
+
+- Five device rows at the top: the PMOS top sources stacked with their cascodes (XM9 to XM12), the NMOS
+  cascodes (XM7, XM8), the NMOS folded sources with the CMFB slices (XM3 to XM6), the input pair (XM1,
+  XM2) in its own n-well on tail, and the tail source (XMT). The input pair is a common-centroid ABBA
+  row of 16 two-finger units a side, and the other rows are interdigitated. Every row ends in a shorted
+  dummy on each side.
+- Each row has its drain and source buses on met2 on one side and its gate buses on the other. The nets
+  of the n side run on met3 trunks at the left and those of the p side at the right, and the bias and
+  supply lines on trunks of their own.
+- Below the rows, the pseudo-resistors and power-up switches sit in two p-wells (on vbn and on vbp) on
+  one deep n-well with its n-well ring on vdd, inside a p-tap guard ring on vss.
+- At the bottom, the four floating capacitors are 34 unit MIM cells of 9.95 um in an interior of four
+  rows by nine, ordered inp, inn, inn, inp from the top so that both halves share one centroid, with a
+  ring of 30 dummy units and two interior spares on vss. The top plates leave on met5 and the bottom
+  plates on met2.
+
+`signoff run signoff/ota.toml` checks the layout: zero errors in Magic's full rules and in the kit's
+KLayout deck, an LVS match in netgen, and capacitance-only extraction, on which it judges ota_gain. Its
+fault leaves off the drain strap of one input-pair unit and must fail LVS. Magic's netlist lists each
+finger as an instance, which doubled the run time of the whole-filter benches, so `make extract` merges
+the parallel fingers and unit capacitors into one instance each, named after the schematic device, and
+keeps every extracted capacitor (layout/merge_fingers.py). Both configurations simulate that netlist.
+
+Extracted wiring on the sensitive nets, from `signoff extract signoff/ota.toml ota` (Magic, C only):
+
+| Net | Wiring, all nets | Largest couplings |
+|---|---|---|
+| gn_outn, gn_outp | 100.2 fF, 102.1 fF | own input 41.2 fF and 44.4 fF (the top plate line over its bottom plate), vss 22.0 fF and 20.1 fF, the other floating gate of the side 20.1 fF and 21.9 fF |
+| gp_outn, gp_outp | 110.3 fF, 109.9 fF | own input 43.7 fF and 44.5 fF, vss 19.2 fF and 16.6 fF, vcp 7.1 fF and 6.8 fF |
+| inp, inn | 180.0 fF, 170.5 fF | vss 62.7 fF and 45.8 fF (mostly the Cb bottom plates), inp to inn 13.1 fF |
+
+Magic counts about 41 fF from each top plate line on met4 to its own bottom plate, because its rules do
+not treat capm as a shield, so the extracted Cb is about 3% larger than its unit cells.
 
 ## Plots
 
-The three plots in doc/plots/ are generated by doc/plots/draw.py (`make plots`) from a tone run at tt
-in range H on the schematic and from the sizing tables of `make sizing`. None comes from a model or an
-extracted layout.
+The plots in doc/plots/ are generated by `make plots`: doc/plots/draw.py draws the tone at tt in range H
+with the OTA extracted and the sizing tables of `make sizing` (schematic sweeps of single devices), and
+doc/plots/layout.py draws the layout of the OTA core from its GDS. None comes from a model.
 
 ![250 kHz tone at tt](doc/plots/tone_tt.png)
 
-The tone run of `make plots` that drew this plot gave 0.092 dB and -97.1 dBc on the schematic. The output is valid at the end of each
+The tone run of `make plots` that drew this plot gave 0.091 dB and -97.2 dBc with the OTA extracted. The output is valid at the end of each
 clock period, where the samples are taken. When p2 rises, the feedback capacitors that were reset to vcm
 in p1 join the output and pull it about 0.18 V towards zero, and the OTA restores it within the phase.
 
@@ -111,13 +157,16 @@ ss_cold and 195 ohm at ss_hot, and 290 ohm and 86 ohm for the 54/108 um switches
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE digital code models, Icarus
 Verilog (the controller's compile check), Yosys with read_slang, Python 3 with the packages
-in requirements.txt, the SKY130 PDK under $PDK_ROOT, and signoff, the sign-off command. signoff runs
+in requirements.txt (gdstk among them), the SKY130 PDK under $PDK_ROOT, and signoff, the sign-off
+command, which runs Magic, netgen and KLayout for the layout checks. `make plots` also needs KLayout's
+Python module ($PYTHON_EXE here) for the layout plot. signoff runs
 the benches at every corner, judges each figure against the locked rows and prints a verdict as its
 last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
+| `make layout`, `make extract` | The OTA core's GDS, then Magic's extraction and its merged copy in build/extracted/ (both part of the build) |
 | `make tone` | Set-up, build, then the main job: the 250 kHz tone through the whole filter at the typical corner in range H, printing gain_db and thd_dbc |
 | `make test` | Set-up, build, the Python tests, the pending list, then `signoff run` on signoff/biquad.toml and signoff/ota.toml |
 | `make review` | The design-review runs of doc/design_review.rst at the corners that it names (outside CI) |
@@ -137,6 +186,7 @@ estimate from the CPU time and not a run.
 
 | Folder | Holds |
 |---|---|
+| layout/ | ota.py, the gdstk script of the OTA core, and merge_fingers.py, which merges the fingers of its extracted netlist |
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted nfet gate drive of the mid-rail switches |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
