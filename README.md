@@ -176,11 +176,12 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 667 s of wall time and 4,555 s (76 minutes) of CPU time, build included,
-with SIGNOFF OPEN for both configurations. The longest runs were the four tones (268 s to 315 s each),
-the start bench in range H (181 s to 194 s each), the twelve offset samples (836 s together) and the
-range changes (80 s to 94 s each). On 2 cores the same CPU time would take about 40 minutes, an
-estimate from the CPU time and not a run.
+machine (8 cores) it took 668 s of wall time and 4,550 s (76 minutes) of CPU time, build, layout and
+extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
+The longest runs were the four tones (269 s to 315 s each), the start bench in range H (171 s to 188 s
+each), the twelve offset samples (874 s together), the range changes (79 s to 95 s each) and the slew
+steps (85 s to 88 s each). On 2 cores the same CPU time would take about 40 minutes, an estimate from
+the CPU time and not a run.
 
 ## Repository
 
