@@ -198,7 +198,10 @@ Second review
        The third attempt puts it in the parent on two lines with smaller switches: tone at ss_cold
        0.095 dB and -86.6 dBc, range_change cm_error_mv 32.4 at tt, switch bench rows met except the
        off-state terminal pairs at ff_hot (2.057 V against 1.98 V), listed (note on the boosted drive of
-       the mid-rail switches). Fixed for the tone.
+       the mid-rail switches). Fixed for the tone. The off-state row had two more attempts on the
+       switch bench at ff_hot: wider holders in clkboost (2.048 V) and wider holders with the
+       delayed-phase buffers at drive 16 (2.143 V, the faster edges kick harder). It stays listed with
+       2.048 V as its best figure.
    * - 3
      - A change of rng_in to L before the clock slows gives a pu of 4 cycles at 20 MHz (0.2 us).
      - The controller counts 16 cycles after every range change and 4 only after a reset in L.

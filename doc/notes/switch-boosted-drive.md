@@ -73,7 +73,7 @@ off_terminal_v misses at ff_hot (2.057 V) and at ff_hot at -40 C (2.044 V). Neit
 | pd of clkboost, coupled down as e and k fall | -65 mV | 2.045 V on XP2P |
 | p1dqb and p2dqb from clkbuf | -26 mV | 2.006 V on every switch pfet |
 
-Holders two to two and a half times wider on d2, pd and q (XD2N, XP1N, XP2N, XQN, scratch run at ff_hot) only brought the figure to 2.048 V, and the phase buffers' own dip already sets 2.006 V on every switch pfet. The row cannot be met without a change to the buffers or to how the row reads edge excursions, so we list it with the driver unchanged. driver_gate_channel_v, which the bench prints beside the rows for the driver's own devices while they conduct, reads 2.04 V at ff_hot for the same excursions.
+Holders two to two and a half times wider on d2, pd and q (XD2N, XP1N, XP2N, XQN, scratch run at ff_hot) only brought the figure to 2.048 V, and the phase buffers' own dip already sets 2.006 V on every switch pfet. The row cannot be met without a change to the buffers or to how the row reads edge excursions, so we list it with the driver unchanged. A third attempt (scratch copy, `signoff sim signoff/biquad.toml switch --corner ff_hot,tt`, schematic) made XQN, XD2N, XP1N and XP2N four times wider and gave the delayed-phase buffers drive 16 in place of 8: off_terminal_v rose to 2.143 V at ff_hot and 2.108 V at tt, because the faster edges kick the other rail-held nodes harder than the wider holders hold them. Three attempts (as built 2.057 V, wider holders 2.048 V, wider holders with stronger buffers 2.143 V) leave the row unmet, with 2.048 V as its best figure. driver_gate_channel_v, which the bench prints beside the rows for the driver's own devices while they conduct, reads 2.04 V at ff_hot for the same excursions.
 
 ### Whole-filter tone voided at ss_cold
 
