@@ -6,7 +6,7 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots clean
+.PHONY: setup build rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots datasheet clean
 
 # SET-UP AND BUILD
 setup:
@@ -101,13 +101,26 @@ mismatch: setup build
 	signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 --out build/review/mismatch_start 2>&1 | tee build/review/mismatch_start.txt
 
 # DATASHEET PLOTS
-# The tone at tt and the sizing tables, drawn into doc/plots/ by doc/plots/draw.py, and the OTA's
-# layout by doc/plots/layout.py, which needs KLayout's Python module.
+# The tone at tt and at its worst corner, the slowest step, the cold start and the sizing tables,
+# drawn into doc/plots/ by doc/plots/draw.py, and the OTA's layout by doc/plots/layout.py, which needs
+# KLayout's Python module.
+PLOTS := build/plots/spec
+
 plots: setup build
 	$(PYTHON) -m pip install --quiet -r doc/plots/requirements.txt
-	signoff sim $(CONFIG) tone --corner tt --at range_l=0
-	$(PYTHON) doc/plots/draw.py --tone build/signoff/biquad.sim.tone/spec/tone/tt_range_l_0.0/tone.raw
+	signoff sim $(CONFIG) tone --corner tt,ff_hot --at range_l=0 --samples 0 --out build/plots
+	signoff sim $(CONFIG) settle --corner ss_hot --at range_l=0 --samples 0 --out build/plots/settle
+	signoff sim $(CONFIG) start --corner ss_cold --at range_l=0 --samples 0 --out build/plots/start
+	$(PYTHON) doc/plots/draw.py --tone tt $(PLOTS)/tone/tt_range_l_0.0/tone.raw \
+		--tone ff_hot $(PLOTS)/tone/ff_hot_range_l_0.0/tone.raw \
+		--settle ss_hot build/plots/settle/spec/settle/ss_hot_range_l_0.0/settle.raw \
+		--start ss_cold build/plots/start/spec/start/ss_cold_range_l_0.0/start.raw
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/ota.gds doc/plots/ota_layout.png
+
+# DATASHEET
+# doc/datasheet.md from doc/datasheet.in.md and the figures of the last `make test`.
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ set num_threads=1
 option gmin=1e-15 reltol=1e-4
 save outp outn vbn vbp xota.gn_outp xota.gn_outn xota.gp_outp xota.gp_outn
 tran 50p $&stop_time 0 50p
+write settle.raw v(outp) v(outn)
 
 let offsets = abs(vector(4))
 meas tran gate_np find v(xota.gn_outp) at=$&start_time

@@ -81,6 +81,7 @@ else
   let period = 50n
 end
 tran 0.2n 14u 0 2n
+write start.raw v(vdd) v(pu) v(pug) v(outp) v(outn)
 
 let read = 12u
 let window = read - period

@@ -1,4 +1,4 @@
-"""Draw the datasheet plots in doc/plots/ from the tone run at tt and the sizing tables."""
+"""Draw the datasheet plots in doc/plots/ from the tone, settle and start runs and the sizing tables."""
 
 import argparse
 import csv
@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LENGTHS = (0.15, 0.35, 0.5, 1, 2)
 
 
-def tone_plot(raw_path, out):
+def tone_plot(raw_path, out, corner):
     plot = read_raw(raw_path)
     time = plot["time"]
     output = plot["v(outp)"] - plot["v(outn)"]
@@ -57,9 +57,59 @@ def tone_plot(raw_path, out):
     spectrum.set_xlabel("frequency (MHz), harmonics of 250 kHz up to fs/2")
     spectrum.set_ylabel("level (dBc)")
     spectrum.grid(alpha=0.3)
-    figure.suptitle("250 kHz tone, 800 mVpp, range H, tt (schematic)", fontsize=10)
+    figure.suptitle(f"250 kHz tone, 800 mVpp, range H, {corner} (OTA extracted)", fontsize=10)
     figure.tight_layout()
-    figure.savefig(out / "tone_tt.png", dpi=90)
+    figure.savefig(out / f"tone_{corner}.png", dpi=90)
+    plt.close(figure)
+
+
+def settle_plot(raw_path, out, corner):
+    plot = read_raw(raw_path)
+    time = plot["time"]
+    output = plot["v(outp)"] - plot["v(outn)"]
+    final = np.mean(output[time >= time[-1] - 20e-9])
+    edge = time[np.argmax(np.abs(np.gradient(output, time)))]
+    before = output[np.searchsorted(time, edge - 5e-9)]
+    shown = (time >= edge - 10e-9) & (time <= edge + 60e-9)
+    error = np.abs(output[shown] - final) / abs(final - before)
+    moment = (time[shown] - edge) * 1e9
+
+    figure, (wave, log) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    wave.plot(moment, output[shown], color="C0", linewidth=0.8)
+    wave.set_ylabel("output, differential (V)")
+    wave.grid(alpha=0.3)
+    log.semilogy(moment, np.maximum(error, 1e-6), color="C0", linewidth=0.8)
+    log.axhline(1e-3, color="C3", linestyle="--", label="0.1% of the step")
+    log.set_ylim(1e-5, 3)
+    log.set_xlabel("time from the steepest edge (ns)")
+    log.set_ylabel("error / step")
+    log.grid(alpha=0.3, which="both")
+    log.legend(fontsize=7)
+    figure.suptitle(f"0.8 V step in integrator 2, range H, {corner} (OTA extracted)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / f"settle_{corner}.png", dpi=90)
+    plt.close(figure)
+
+
+def start_plot(raw_path, out, corner):
+    plot = read_raw(raw_path)
+    time = plot["time"] * 1e6
+    figure, (supply, common) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    supply.plot(time, plot["v(vdd)"], color="0.4", label="vdd")
+    supply.plot(time, plot["v(pu)"], color="C1", label="pu")
+    supply.plot(time, plot["v(pug)"], color="C2", linestyle="--", label="pug")
+    supply.set_ylabel("voltage (V)")
+    supply.legend(fontsize=7, loc="upper left")
+    supply.grid(alpha=0.3)
+    common.plot(time, (plot["v(outp)"] + plot["v(outn)"]) / 2, color="C0", label="output common mode")
+    common.plot(time, plot["v(outp)"] - plot["v(outn)"], color="C3", linewidth=0.8, label="output, differential")
+    common.set_xlabel("time (us)")
+    common.set_ylabel("voltage (V)")
+    common.legend(fontsize=7, loc="upper left")
+    common.grid(alpha=0.3)
+    figure.suptitle(f"Start-up through the 10 us supply ramp, range H, {corner} (OTA extracted)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / f"start_{corner}.png", dpi=90)
     plt.close(figure)
 
 
@@ -112,13 +162,21 @@ def gmid_plot(sizing, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tone", type=Path, required=True, help="tone.raw of the tt run in range H")
+    parser.add_argument("--tone", nargs=2, action="append", required=True, metavar=("CORNER", "RAW"),
+                        help="tone.raw of a run in range H and its corner")
+    parser.add_argument("--settle", nargs=2, metavar=("CORNER", "RAW"), help="settle.raw in range H")
+    parser.add_argument("--start", nargs=2, metavar=("CORNER", "RAW"), help="start.raw in range H")
     parser.add_argument("--sizing", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    tone_plot(arguments.tone, arguments.out)
+    for corner, raw in arguments.tone:
+        tone_plot(raw, arguments.out, corner)
+    if arguments.settle:
+        settle_plot(arguments.settle[1], arguments.out, arguments.settle[0])
+    if arguments.start:
+        start_plot(arguments.start[1], arguments.out, arguments.start[0])
     ron_plot(arguments.sizing, arguments.out)
     gmid_plot(arguments.sizing, arguments.out)
 

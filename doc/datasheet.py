@@ -1,0 +1,193 @@
+"""Fill doc/datasheet.in.md with the figures of the last signoff runs and write doc/datasheet.md."""
+
+import argparse
+import csv
+import json
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+NO_OTA = {"switch", "bias_start"}
+MODEL_BENCHES = {"model"}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def load_rows():
+    rows = []
+    for path in ("signoff/biquad.limits.toml", "signoff/biquad.toml"):
+        with open(ROOT / path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def load_table(spec):
+    """Worst figure, its place and the status of each row, keyed by the row's words."""
+    table = {}
+    for line in (spec / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"table.md: unparsed line: {line}")
+        table[cells[0]] = {"limit": cells[1], "worst": cells[2], "unit": cells[3], "where": cells[4],
+                           "status": cells[7]}
+    return table
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0].split(":")[-1])
+    return keys
+
+
+def source(bench):
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench == "agree":
+        return "model and extracted OTA"
+    if bench in ("ctrl", "flow"):
+        return "logic"
+    if bench in NO_OTA:
+        return "schematic"
+    return "extracted OTA"
+
+
+def rows_table(spec):
+    table = load_table(spec)
+    pending = pending_keys()
+    lines = ["| Row | Limit | Worst figure | Where | Source | Status |", "|---|---|---|---|---|---|"]
+    for row in load_rows():
+        found = table.get(row["about"])
+        if found is None:
+            raise SystemExit(f"table.md has no row '{row['about']}'")
+        bench = row["figure"].split(".")[0]
+        worst = f"{found['worst']} {found['unit']}".strip() if found["worst"] else "no figure"
+        if found["status"].startswith("met"):
+            status = "met"
+        elif row["name"] in pending:
+            status = "pending" if not row.get("stretch") else "unmet (stretch)"
+        else:
+            status = found["status"]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        limit = f"{found['limit']} {found['unit']}".strip()
+        lines.append(f"| {name} | {limit} | {worst} | {found['where']} | {source(bench)} | {status} |")
+    return "\n".join(lines)
+
+
+def figures(spec, bench, corner, range_l):
+    log = spec / bench / f"{corner}_range_l_{range_l}" / "run.log"
+    if not log.exists():
+        raise SystemExit(f"missing run: {log}")
+    values = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def ota_table(spec):
+    lines = ["| Corner | Range | DC gain (dB) | Loop crossover (MHz) | pm_diff (°) | pm_cmfb (°) | "
+             "Slew (V/us) | Settling tau (ns) | 0.1% settling (ns) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for range_l, name in ((0, "H"), (1, "L")):
+            ac = figures(spec, "ota_ac", corner, range_l)
+            loop = figures(spec, "loop", corner, range_l)
+            settle = figures(spec, "settle", corner, range_l)
+            slew = figures(spec, "slew", corner, range_l)["slew_v_per_us"] if range_l == 0 else None
+            lines.append(f"| {corner} | {name} | {ac['dc_gain_db']:.1f} | {loop['fc_diff_mhz']:.0f} | "
+                         f"{loop['pm_diff_deg']:.1f} | {loop['pm_cmfb_deg']:.1f} | "
+                         f"{'' if slew is None else f'{slew:.0f}'} | {settle['tau_ns']:.2f} | {settle['t_ns']:.1f} |")
+    return "\n".join(lines)
+
+
+def noise_table(spec):
+    lines = ["| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | OTA input capacitance (fF) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        noise = figures(spec, "noise", corner, 0)
+        lines.append(f"| {corner} | {noise['ota1_uv']:.1f} | {noise['ota2_uv']:.1f} | {noise['gates_uv']:.1f} | "
+                     f"{noise['ktc_uv']:.1f} | {noise['input_uv']:.1f} | {noise['cp_ff']:.0f} |")
+    return "\n".join(lines)
+
+
+def power_table(spec):
+    lines = ["| Block | Range H (mW) | Range L (mW) |", "|---|---|---|"]
+    high = figures(spec, "power", "tt", 0)
+    low = figures(spec, "power", "tt", 1)
+    for key, name in (("ota1_mw", "OTA 1"), ("ota2_mw", "OTA 2"), ("bias_mw", "Bias"),
+                      ("clocks_mw", "Phase buffers"), ("boost_mw", "Boosted drivers"), ("total_mw", "Total")):
+        lines.append(f"| {name} | {high[key]:.3f} | {low[key]:.3f} |")
+    return "\n".join(lines)
+
+
+def offset_text(spec):
+    samples = []
+    for folder in sorted((spec / "offset").glob("tt_range_l_0_sample_*")):
+        values = figures(spec, "offset", "tt", f"0_sample_{folder.name.rsplit('_', 1)[1]}")
+        samples.append(values["output_mv"])
+    if not samples:
+        raise SystemExit("no offset samples")
+    mean = sum(samples) / len(samples)
+    sigma = (sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)) ** 0.5
+    return (f"{len(samples)} fixed-seed mismatch samples at tt in range H give output offsets from "
+            f"{min(samples):.1f} mV to {max(samples):.1f} mV, mean {mean:.1f} mV and sigma {sigma:.1f} mV, "
+            f"so a 3 sigma band of {mean - 3 * sigma:.1f} mV to {mean + 3 * sigma:.1f} mV")
+
+
+def area_figures():
+    """Drawn area of the OTA core and the filter's MIM unit count, for the area estimate."""
+    report = json.loads((ROOT / "build" / "signoff" / "ota" / "report.json").read_text())
+    area = report["figures"]["ota.area_um2"]
+    units = {}
+    name = None
+    for line in (ROOT / "cells" / "caparrays.spice").read_text().splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            units[name] = 0
+        elif line.startswith("XU") and name:
+            units[name] += 1
+    instances = re.findall(r"^X\S+ \S+ \S+ (cap_\w+)", (ROOT / "cells" / "biquad.spice").read_text(), re.MULTILINE)
+    if not instances:
+        raise SystemExit("no capacitor arrays found in cells/biquad.spice")
+    return area, sum(units[instance] for instance in instances)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", type=Path, default=ROOT / "build" / "signoff" / "biquad" / "spec")
+    parser.add_argument("--template", type=Path, default=ROOT / "doc" / "datasheet.in.md")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
+    arguments = parser.parse_args()
+
+    area, units = area_figures()
+    pitch = 11.6
+    estimate = 2 * area + units * pitch ** 2
+    fields = {
+        "rows": rows_table(arguments.spec),
+        "ota": ota_table(arguments.spec),
+        "noise": noise_table(arguments.spec),
+        "power": power_table(arguments.spec),
+        "offset": offset_text(arguments.spec),
+        "ota_area": f"{area:,.0f}",
+        "units": str(units),
+        "array_area": f"{units * pitch ** 2:,.0f}",
+        "core_estimate": f"{estimate:,.0f}",
+    }
+    text = arguments.template.read_text()
+    for key, value in fields.items():
+        text = text.replace("{{" + key + "}}", value)
+    left = re.findall(r"\{\{\w+\}\}", text)
+    if left:
+        raise SystemExit(f"unfilled fields: {left}")
+    arguments.out.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -172,7 +172,8 @@ in signoff/pending, which CI prints.
 | `make review` | The design-review runs of doc/design_review.rst at the corners that it names (outside CI) |
 | `make crossings` | The shortest bench of each block at the five crossings of review/review.toml, both ranges (outside CI) |
 | `make mismatch` | Eight fixed-seed mismatch samples of the tone in H and of the start in L at ss_cold (outside CI) |
-| `make plots` | The tone at tt and the sizing tables, drawn into doc/plots/ (outside CI) |
+| `make plots` | The tone at tt and ff_hot, the step at ss_hot, the start at ss_cold, the sizing tables and the OTA layout, drawn into doc/plots/ (outside CI) |
+| `make datasheet` | doc/datasheet.md from its template and the figures of the last `make test` |
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
