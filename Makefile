@@ -6,7 +6,7 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots clean
+.PHONY: setup build rtl gates layout extract sizing tone test pytest ctrl signoff pending review crossings mismatch plots clean
 
 # SET-UP AND BUILD
 setup:
@@ -62,6 +62,11 @@ test: setup build pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q python/tests
+
+# The controller's Icarus bench and reset tests alone. signoff's ctrl bench runs the same script,
+# which there also checks the mapped gates and their output buffers in ngspice.
+ctrl: gates
+	bash tb/ctrl.sh
 
 signoff:
 	signoff run signoff/biquad.toml
