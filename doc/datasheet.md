@@ -57,8 +57,8 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | model_corner_h | at least 950, at most 1050 kHz | no figure |  | model | pending |
 | model_corner_l | at least 237.5, at most 262.5 kHz | no figure |  | model | pending |
 | model_agreement | at least -0.3, at most 0.3 dB | no figure |  | model and extracted OTA | pending |
-| ctrl_bench | at most 0 | no figure |  | logic | pending |
-| ctrl_reset | at most 0 | no figure |  | logic | pending |
+| ctrl_bench | at most 0 | no figure |  | logic | not measured |
+| ctrl_reset | at most 0 | no figure |  | logic | not measured |
 | flow_setup_slow | at least 0 ns | no figure |  | logic | pending |
 | flow_hold_slow | at least 0 ns | no figure |  | logic | pending |
 | flow_setup_fast | at least 0 ns | no figure |  | logic | pending |
