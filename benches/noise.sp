@@ -149,6 +149,12 @@ let band_high = fs/20
 set band_high = "$&band_high"
 noise v(sum1p, sum1n) vinp dec 20 1e3 1e10
 set wide1 = "$&onoise_total"
+* The spectrum of the first noise run is plot noise1, and point 40 of dec 20 from 1 kHz is 100 kHz.
+* In band the loop holds the summing node at the OTA's own input noise, so this is its density.
+let density_hz = noise1.frequency[40]
+let density = 1e9*noise1.onoise_spectrum[40]
+set density_hz = "$&density_hz"
+set density1 = "$&density"
 noise v(sum1p, sum1n) vinp dec 20 1e3 $band_high 1
 set band1 = "$&onoise_total"
 let gates = 0
@@ -160,6 +166,8 @@ set gates1 = "$&gates"
 * OTA 2
 noise v(sum2p, sum2n) vinp dec 20 1e3 1e10
 set wide2 = "$&onoise_total"
+let density = 1e9*noise5.onoise_spectrum[40]
+set density2 = "$&density"
 noise v(sum2p, sum2n) vinp dec 20 1e3 $band_high 1
 set band2 = "$&onoise_total"
 let gates = 0
@@ -193,6 +201,10 @@ echo "ota1_uv = $&ota1_uv"
 echo "ota2_uv = $&ota2_uv"
 echo "gates_uv = $&gates_uv"
 echo "ktc_uv = $&ktc_uv"
+if abs($density_hz - 1e5) < 1
+  echo "ota1_density_nv = $density1"
+  echo "ota2_density_nv = $density2"
+end
 if $gate_offset_mv < 1 & unit_c > 1e-13 & cp > 0
   echo "input_uv = $&input_uv"
 end

@@ -108,12 +108,14 @@ def ota_table(spec):
 
 
 def noise_table(spec):
-    lines = ["| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | OTA input capacitance (fF) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | "
+             "OTA input capacitance (fF) | OTA 1 and 2 density at 100 kHz (nV/√Hz) |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         noise = figures(spec, "noise", corner, 0)
         lines.append(f"| {corner} | {noise['ota1_uv']:.1f} | {noise['ota2_uv']:.1f} | {noise['gates_uv']:.1f} | "
-                     f"{noise['ktc_uv']:.1f} | {noise['input_uv']:.1f} | {noise['cp_ff']:.0f} |")
+                     f"{noise['ktc_uv']:.1f} | {noise['input_uv']:.1f} | {noise['cp_ff']:.0f} | "
+                     f"{noise['ota1_density_nv']:.1f}, {noise['ota2_density_nv']:.1f} |")
     return "\n".join(lines)
 
 

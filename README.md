@@ -175,6 +175,7 @@ in signoff/pending, which CI prints.
 | `make crossings` | The shortest bench of each block at the five crossings of review/review.toml, both ranges (outside CI) |
 | `make mismatch` | Eight fixed-seed mismatch samples of the tone in H and of the start in L at ss_cold (outside CI) |
 | `make plots` | The tone at tt and ff_hot, the step at ss_hot, the start at ss_cold, the sizing tables and the OTA layout, drawn into doc/plots/ (outside CI) |
+| `make ctrl` | The controller's Icarus bench and reset tests alone (signoff's ctrl bench adds a check of the mapped gates in ngspice) |
 | `make datasheet` | doc/datasheet.md from its template and the figures of the last `make test` |
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
@@ -193,6 +194,8 @@ the CPU time and not a run.
 | layout/ | ota.py, the gdstk script of the OTA core, and merge_fingers.py, which merges the fingers of its extracted netlist |
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted nfet gate drive of the mid-rail switches |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
+| tb/ | The controller's self-checking bench around its reference model, its reset test, and ctrl.sh, the command of the ctrl bench |
+| flow/ | run.sh, config.mk and the SDC that take the controller through the stock OpenROAD flow on sky130hd and time it at the slow and fast corners |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
 | sizing/ | gm/ID and switch on-resistance sweeps, written to build/sizing/ |
 | python/ | The raw-file reader and the gain, THD, corner and gm/ID measurements, with their tests |

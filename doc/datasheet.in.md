@@ -44,7 +44,7 @@ The OTA in its integrator feedback and load, from the same run: ota_ac (DC gain 
 
 {{ota}}
 
-Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise):
+Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise). The last column is the differential noise density at each OTA's summing node at 100 kHz, where the loop holds that node at the OTA's own input noise:
 
 {{noise}}
 
