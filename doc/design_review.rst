@@ -449,3 +449,31 @@ its final layout (the commands of `make crossings` and `make mismatch`, logs in 
   gate_error_mv 3.8 to 10.9 (sample 3, the only one above 10 mV). Samples 2 and 6 printed nothing,
   because their bias was too far from the bench's reference bias at the read. The bench still takes its
   reference from a second bias instance with its own mismatch, so start_mismatch stays open.
+
+Controller bench and flow
+-------------------------
+
+The controller is judged by its own bench (tb/biquad_ctrl_tb.sv against a reference model written from
+the plan's Controller section and the notes on the pug counts), a reset test on the RTL and on the Yosys
+gates that the whole-filter benches simulate, and an ngspice check of those gates driving their output
+buffers (`signoff sim signoff/biquad.toml ctrl`: 14,926 cycles compared, failures 0, unknown outputs 0).
+The logic fault (tests/faults/change_waits_for_count.patch) makes a range change wait for a running count
+and gives 6,670 failures in a patched copy. Reading the bench against the plan found four differences,
+none of which changed the RTL:
+
+- pug falls 2 clocks after pu after a reset and 8 after a range change, where the plan says one fixed
+  count (note on the pug count after a range change).
+- The benches run the controller as XSPICE gates, where the plan says d_cosim (note on the bench time
+  step).
+- The reset count of 4 clocks counts rising edges, so with rst_n released between edges pu stays high
+  for 3 to 4 periods after the release.
+- A glitch on rng_in that spans a clock edge passes the synchroniser in a zero-delay simulation, so rng
+  moves for one clock and the count restarts twice. The bench expects that outcome. In silicon such a
+  glitch may resolve either way, and both end with rng at rng_in after a full change count.
+
+flow/run.sh takes the controller through the stock OpenROAD flow on sky130hd (43 cells, 11 flops) and
+times the routed block with OpenRCX parasitics, one Liberty corner at a time, with the SDC's 5% derates:
+setup slack 37.44 ns and hold slack 0.68 ns at ss_n40C_1v60, 39.13 ns and 0.19 ns at ff_n40C_1v95, and
+no routing violation (`signoff sim signoff/biquad.toml flow`). At 1.60 V these cells are slower at -40 C
+than at 100 C, so the cold view is the slow corner. The kit has no Liberty at 1.98 V, so fast-corner hold
+is judged at 1.95 V, and the slow view's 1.60 V lies just below the 1.62 V of the specification.
