@@ -48,7 +48,7 @@ ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_hot at 1.98 V and 85 
 where the row has both. Nothing here comes from a model. Pending rows are listed with their reasons in
 signoff/pending.
 
-| Row | Limit | Worst figure | OTA | Status |
+| Row | Limit | Worst figure | OTA or source | Status |
 |---|---|---|---|---|
 | filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.091 dB | extracted | met |
 | filter_thd_typ | THD at most -60 dBc, tt | -97.2 dBc | extracted | met |
@@ -68,8 +68,10 @@ signoff/pending.
 | power_l | at most 0.9 mW, tt, L | 0.846 mW | extracted | met |
 | model_corner_h, model_corner_l | fs/20 within 5% | not built | | pending |
 | model_agreement | model minus transistors within ±0.3 dB | not built | | pending |
-| ctrl_bench, ctrl_reset | no failed check, no unknown output | not built | | pending |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no routing violation | not built | | pending |
+| ctrl_bench, ctrl_reset | no failed check, no unknown output | 0 failures, 0 unknown outputs | logic | met |
+| flow_setup_slow, flow_hold_slow | no negative slack, ss_n40C_1v60, 5% derate | setup 37.44 ns, hold 0.68 ns | logic | met |
+| flow_setup_fast, flow_hold_fast | no negative slack, ff_n40C_1v95, 5% derate | setup 39.13 ns, hold 0.19 ns | logic | met |
+| flow_route | no routing violation | 0 | logic | met |
 | slew_ratio (stretch) | at least 6 | 1.55, ss_hot | extracted | unmet |
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 15.3 mV (band -14.0 mV to 15.3 mV), tt H | extracted | unmet |
 | range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 32.8 mV, ff_hot | extracted | met |
