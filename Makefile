@@ -6,13 +6,17 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots clean
+.PHONY: setup build caparrays rtl gates layout extract sizing tone test pytest signoff pending review crossings mismatch plots clean
 
 # SET-UP AND BUILD
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: rtl gates layout extract sizing
+build: caparrays rtl gates layout extract sizing
+
+# The capacitor arrays are typed out by their script and committed beside it.
+caparrays:
+	$(PYTHON) cells/caparrays.py
 
 rtl: build/rtl/biquad_ctrl.vvp
 
