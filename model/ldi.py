@@ -63,8 +63,9 @@ def settle(start, target, phase, time):
 class LdiBiquad:
     """Both integrators of the filter with finite gain, settling, kT/C and OTA noise.
 
-    Voltages are differential and charges are per half, so that each equation reads as for one
-    side of the circuit. Integrator 1 integrates in phase 1 and integrator 2 in phase 2.
+    Voltages and charges are differential, on the capacitors of one half, so that each equation
+    reads as for one side of the circuit. Integrator 1 integrates in phase 1 and integrator 2 in
+    phase 2.
     """
 
     def __init__(self, capacitors, ota1, ota2, clock, temperature=300.0, seed=None,
@@ -169,6 +170,8 @@ class LdiBiquad:
 
             # PHASE 2: integrator 2 takes C3 and C4, integrator 1 holds
             v1 = settle(v1, -charge1 / hold1, self.phases["hold1"], time)
+            # .noise gives OTA 1 only in its integrating network, so its noise while it holds
+            # is drawn with the same variance and reaches v1 through CA alone.
             v1_held = v1 + ota_noise(self.ota1) * (c.ca + c.input) / c.ca
 
             joined = charge2 + top2
