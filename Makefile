@@ -120,10 +120,13 @@ plots: setup build
 	signoff sim $(CONFIG) tone --corner tt,ff_hot --at range_l=0 --samples 0 --out build/plots
 	signoff sim $(CONFIG) settle --corner ss_hot --at range_l=0 --samples 0 --out build/plots/settle
 	signoff sim $(CONFIG) start --corner ss_cold --at range_l=0 --samples 0 --out build/plots/start
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0,1 --samples 0 --out build/plots/model
+	signoff sim $(CONFIG) agree --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0 --samples 0 --out build/plots/agree
 	$(PYTHON) doc/plots/draw.py --tone tt $(PLOTS)/tone/tt_range_l_0.0/tone.raw \
 		--tone ff_hot $(PLOTS)/tone/ff_hot_range_l_0.0/tone.raw \
 		--settle ss_hot build/plots/settle/spec/settle/ss_hot_range_l_0.0/settle.raw \
-		--start ss_cold build/plots/start/spec/start/ss_cold_range_l_0.0/start.raw
+		--start ss_cold build/plots/start/spec/start/ss_cold_range_l_0.0/start.raw \
+		--model build/plots/model/spec/model --agree build/plots/agree/spec/agree
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/ota.gds doc/plots/ota_layout.png
 
 # DATASHEET

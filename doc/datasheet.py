@@ -76,8 +76,8 @@ def rows_table(spec):
     return "\n".join(lines)
 
 
-def figures(spec, bench, corner, range_l):
-    log = spec / bench / f"{corner}_range_l_{range_l}" / "run.log"
+def figures(spec, bench, corner, range_l, log_name="run.log"):
+    log = spec / bench / f"{corner}_range_l_{range_l}" / log_name
     if not log.exists():
         raise SystemExit(f"missing run: {log}")
     values = {}
@@ -129,6 +129,26 @@ def power_table(spec):
     return "\n".join(lines)
 
 
+def model_table(spec):
+    lines = ["| Corner | Corner H (kHz) | Corner L (kHz) | Model minus transistors at 250 kHz, H (dB) | "
+             "SNR to fs/20, H (dB) | SFDR, H (dB) | Transistor time over model time |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        high = figures(spec, "model", corner, 0, "command.log")
+        low = figures(spec, "model", corner, 1, "command.log")
+        agree = figures(spec, "agree", corner, 0, "command.log")
+        lines.append(f"| {corner} | {high['corner_khz']:.1f} | {low['corner_khz']:.1f} | {agree['error_db']:+.4f} | "
+                     f"{high['snr_db']:.1f} | {high['sfdr_db']:.1f} | {agree['time_ratio']:.0f} |")
+    return "\n".join(lines)
+
+
+def ideal_text(spec):
+    high = figures(spec, "model", "tt", 0, "command.log")
+    low = figures(spec, "model", "tt", 1, "command.log")
+    return (f"{high['ideal_corner_khz']:.2f} kHz in range H and {low['ideal_corner_khz']:.2f} kHz in range L, "
+            f"{high['ideal_corner_ratio']:.4f} times fs/20, with {high['ideal_peaking_db']:.3f} dB of peaking")
+
+
 def offset_text(spec):
     samples = []
     for folder in sorted((spec / "offset").glob("tt_range_l_0_sample_*")):
@@ -177,6 +197,8 @@ def main():
         "noise": noise_table(arguments.spec),
         "power": power_table(arguments.spec),
         "offset": offset_text(arguments.spec),
+        "model": model_table(arguments.spec),
+        "ideal": ideal_text(arguments.spec),
         "ota_area": f"{area:,.0f}",
         "units": str(units),
         "array_area": f"{units * pitch ** 2:,.0f}",

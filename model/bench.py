@@ -128,7 +128,18 @@ def model_bench():
         "model_cpu_s": model_seconds,
         "spice_cpu_s": child_cpu_seconds(),
     })
+    write_curves(folder, quiet, nominal, reference, spectrum)
     print(f"corner_khz = {corner / 1e3:.4f}")
+
+
+def write_curves(folder, quiet, nominal, reference, spectrum):
+    """The magnitude response and the long spectrum, for the datasheet's plots."""
+    frequencies = np.geomspace(0.05 * nominal, 4 * nominal, 48)
+    gains = tone_gains(quiet, frequencies, AMPLITUDE) / reference
+    np.savetxt(folder / "response.csv", np.column_stack([frequencies, 20 * np.log10(gains)]),
+               delimiter=",", header="frequency_hz,gain_db", comments="")
+    np.savetxt(folder / "spectrum.csv", np.column_stack([spectrum.frequencies, spectrum.levels_dbc]),
+               delimiter=",", header="frequency_hz,level_dbc", comments="")
 
 
 # AGREE BENCH

@@ -54,6 +54,8 @@ class Spectrum:
     snr_db: float
     sfdr_db: float
     noise_uv: float             # output noise in the band, rms
+    frequencies: np.ndarray     # bins up to fs/2
+    levels_dbc: np.ndarray      # power of each bin against the tone
 
 
 def long_spectrum(model, frequency, amplitude, band, clocks=16384, settle_clocks=SETTLE_CLOCKS):
@@ -70,6 +72,8 @@ def long_spectrum(model, frequency, amplitude, band, clocks=16384, settle_clocks
     band_bins = int(band * clocks / model.clock)
     noise = power[1:band_bins + 1].sum() - signal
     spurs = np.delete(power, cycles)
+    frequencies = np.arange(power.size) * model.clock / clocks
     return Spectrum(float(10 * np.log10(signal / noise)),
                     float(10 * np.log10(signal / spurs.max())),
-                    float(1e6 * np.sqrt(noise / 2)))
+                    float(1e6 * np.sqrt(noise / 2)),
+                    frequencies, 10 * np.log10(np.maximum(power, 1e-30) / signal))

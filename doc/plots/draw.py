@@ -113,6 +113,58 @@ def start_plot(raw_path, out, corner):
     plt.close(figure)
 
 
+def printed(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            pass
+    return values
+
+
+def model_plots(model_runs, agree_runs, out):
+    """Model magnitude response at every corner in both ranges with the transistor tone on it,
+    and the model's long spectrum at tt in range H."""
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.8), sharey=True)
+    for axis, (range_l, name) in zip(axes, ((0, "H, 20 MHz"), (1, "L, 5 MHz"))):
+        for index, corner in enumerate(CORNERS):
+            folder = model_runs / f"{corner}_range_l_{range_l}.0"
+            response = np.loadtxt(folder / "response.csv", delimiter=",", skiprows=1)
+            dc_gain = printed(folder / "command.log")["dc_gain_db"]
+            axis.semilogx(response[:, 0] / 1e3, response[:, 1] + dc_gain, color=f"C{index}", label=corner)
+            if range_l == 0:
+                agree = printed(agree_runs / f"{corner}_range_l_0.0" / "command.log")
+                axis.semilogx(250, agree["transistor_gain_db"], "o", color=f"C{index}", markersize=4)
+        axis.axhline(-3, color="0.6", linestyle=":")
+        axis.set_title(f"range {name}", fontsize=9)
+        axis.set_xlabel("frequency (kHz)")
+        axis.set_ylim(-30, 3)
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("gain (dB)")
+    axes[0].legend(fontsize=7, title="model; dots: transistors at 250 kHz", title_fontsize=6)
+    figure.suptitle("Model response at each corner (model; dots from the extracted OTA)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "model_response.png", dpi=90)
+    plt.close(figure)
+
+    folder = model_runs / "tt_range_l_0.0"
+    spectrum = np.loadtxt(folder / "spectrum.csv", delimiter=",", skiprows=1)
+    figures = printed(folder / "command.log")
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(spectrum[1:, 0] / 1e6, spectrum[1:, 1], color="C0", linewidth=0.5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-160, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Model spectrum, 16,384 clocks, range H, tt: SNR {figures['snr_db']:.1f} dB to fs/20, "
+                   f"SFDR {figures['sfdr_db']:.1f} dB (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "model_spectrum.png", dpi=90)
+    plt.close(figure)
+
+
 def read_table(path):
     with open(path, newline="") as handle:
         return list(csv.DictReader(handle))
@@ -166,6 +218,8 @@ def main():
                         help="tone.raw of a run in range H and its corner")
     parser.add_argument("--settle", nargs=2, metavar=("CORNER", "RAW"), help="settle.raw in range H")
     parser.add_argument("--start", nargs=2, metavar=("CORNER", "RAW"), help="start.raw in range H")
+    parser.add_argument("--model", type=Path, help="spec/model folder of a model run at every corner and range")
+    parser.add_argument("--agree", type=Path, help="spec/agree folder of an agree run at every corner")
     parser.add_argument("--sizing", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
@@ -177,6 +231,8 @@ def main():
         settle_plot(arguments.settle[1], arguments.out, arguments.settle[0])
     if arguments.start:
         start_plot(arguments.start[1], arguments.out, arguments.start[0])
+    if arguments.model and arguments.agree:
+        model_plots(arguments.model, arguments.agree, arguments.out)
     ron_plot(arguments.sizing, arguments.out)
     gmid_plot(arguments.sizing, arguments.out)
 

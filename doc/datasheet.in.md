@@ -38,6 +38,20 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 
 {{rows}}
 
+## Model
+
+The behavioural model (model/) steps both integrators half-cycle by half-cycle in the charge domain, with the OTA's finite gain, settling with a slew-limited start, kT/C from seeded generators and OTA noise from .noise. Its parameters come from block simulations with the extracted OTA at the same corner (the plateau gain of ota_ac, the time constant and slew current of an integrator step, the noise of both OTAs in their networks, the unit capacitance and the OTA input capacitance) and from the unit counts of the capacitor arrays. The ideal case, with infinite gain, full settling and no noise, is the z-domain response of the unit counts, and it puts the corner at {{ideal}}. The integer unit counts sit slightly off the maximally flat values, which gives both the shortfall against fs/20 and the peaking.
+
+Model corner at every corner, from the model bench, and its agreement with a transistor tone of the extracted filter at 250 kHz in range H, from the agree bench:
+
+{{model}}
+
+SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate above.
+
+![Model response with the transistor points](plots/model_response.png)
+
+![Model spectrum at tt](plots/model_spectrum.png)
+
 ## OTA
 
 The OTA in its integrator feedback and load, from the same run: ota_ac (DC gain on the plateau), loop (crossover of the differential loop gain and the two phase margins), slew (range H only) and settle (a 0.8 V step in integrator 2, to 0.1%).
