@@ -11,7 +11,9 @@ class AB folded-cascode operational amplifier", Section 3).
 Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and
 the power-up controller is SystemVerilog. The whole-filter benches run the controller inside ngspice as
 XSPICE digital gates that Yosys maps from the same RTL (`make gates`). The OTA core is drawn by a gdstk
-script (`make layout`), and every bench that holds an OTA simulates its extracted netlist.
+script (`make layout`), and every bench that holds an OTA simulates its extracted netlist. A
+charge-domain model in Python, whose parameters come from block simulations at each corner, gives the
+-3 dB corner and long spectra that the transistor benches cannot reach in CI.
 
 ## Block diagram
 
@@ -45,8 +47,10 @@ runs on the OTA extracted from its layout (capacitance only, fingers merged), an
 simulated from its schematic. The switch rows and bias_start_us come from benches without an OTA, so
 they are schematic figures. The worst figure is the one nearest its limit over the four corners (tt;
 ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_hot at 1.98 V and 85 C) and over both ranges
-where the row has both. Nothing here comes from a model. Pending rows are listed with their reasons in
-signoff/pending.
+where the row has both. The model rows come from the behavioural model (model/), whose parameters are
+block simulations with the extracted OTA at the same corner, and the controller rows from its own bench
+and the OpenROAD flow. Pending rows are listed with their reasons in signoff/pending. doc/datasheet.md
+gives every row with its source and the OTA's own figures at each corner.
 
 | Row | Limit | Worst figure | OTA or source | Status |
 |---|---|---|---|---|
@@ -66,8 +70,8 @@ signoff/pending.
 | noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 148.9 uV, ff_hot | extracted | met |
 | power_h | at most 3.0 mW, tt, H | 2.71 mW | extracted | met |
 | power_l | at most 0.9 mW, tt, L | 0.846 mW | extracted | met |
-| model_corner_h, model_corner_l | fs/20 within 5% | not built | | pending |
-| model_agreement | model minus transistors within ±0.3 dB | not built | | pending |
+| model_corner_h, model_corner_l | fs/20 within 5% | 981.9 kHz (ff_hot) and 245.60 kHz (ff_hot) | model | met |
+| model_agreement | model minus transistors within ±0.3 dB | -0.0043 dB, ss_cold | model and extracted OTA | met |
 | ctrl_bench, ctrl_reset | no failed check, no unknown output | 0 failures, 0 unknown outputs | logic | met |
 | flow_setup_slow, flow_hold_slow | no negative slack, ss_n40C_1v60, 5% derate | setup 37.44 ns, hold 0.68 ns | logic | met |
 | flow_setup_fast, flow_hold_fast | no negative slack, ff_n40C_1v95, 5% derate | setup 39.13 ns, hold 0.19 ns | logic | met |
@@ -196,6 +200,7 @@ the CPU time and not a run.
 | layout/ | ota.py, the gdstk script of the OTA core, and merge_fingers.py, which merges the fingers of its extracted netlist |
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted nfet gate drive of the mid-rail switches |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
+| model/ | The charge-domain model of both integrators, its frequency sweep and long spectrum, and the command of the model and agree benches |
 | tb/ | The controller's self-checking bench around its reference model, its reset test, and ctrl.sh, the command of the ctrl bench |
 | flow/ | run.sh, config.mk and the SDC that take the controller through the stock OpenROAD flow on sky130hd and time it at the slow and fast corners |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
