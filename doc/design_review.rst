@@ -477,3 +477,28 @@ setup slack 37.44 ns and hold slack 0.68 ns at ss_n40C_1v60, 39.13 ns and 0.19 n
 no routing violation (`signoff sim signoff/biquad.toml flow`). At 1.60 V these cells are slower at -40 C
 than at 100 C, so the cold view is the slow corner. The kit has no Liberty at 1.98 V, so fast-corner hold
 is judged at 1.95 V, and the slow view's 1.60 V lies just below the 1.62 V of the specification.
+
+Model
+-----
+
+model/ steps both integrators half-cycle by half-cycle with parameters from block simulations at each
+corner (plateau gain from ota_ac, time constant and slew current from a step on the settle fixture, the
+OTAs' summing-node noise and the OTA input capacitance from a .noise deck, the unit capacitance) and the
+unit counts of cells/caparrays.spice. `signoff sim signoff/biquad.toml model agree` with the OTA
+extracted gave corners of 981.9 kHz to 982.5 kHz in H and 245.60 kHz to 245.63 kHz in L at the four
+corners, against an ideal z-domain corner of 983.04 kHz and 245.76 kHz (0.983 of fs/20, 0.139 dB of
+peaking), and model minus transistors at 250 kHz of -0.0003 dB to -0.0043 dB. The circuit fault
+tests/faults/damping_unit.patch puts an eighth unit into C4 and moves the corner to 866 kHz at every
+corner, so model_corner_h fails. The tests in python/tests/test_model.py check the ideal pair against
+the z-domain corner, a finite gain against the LDI formula, a known slew limit and seeded noise.
+
+Not checked so far, and so not claimed:
+
+- The model's noise is lower than the noise bench's estimate (about 67 uV at the output in band at tt
+  in H, against 128.8 uV input-referred from the noise bench). The model refers the summing-node noise
+  without the OTA input capacitance and shapes it by the filter, while the bench folds it flat and counts
+  the in-band white part twice. Nothing compares the two, so SNR is a model figure only.
+- The model's settling law gives about 12 ns to 0.1% for the settle fixture by hand, against 14.8 ns
+  from settle.sp at tt. The agreement at 250 kHz is insensitive to it.
+- OTA 1's noise while it holds is drawn with its integrating-phase variance, wire loads and the OTA's
+  output capacitance are left out, and SFDR reflects only the slew nonlinearity.
