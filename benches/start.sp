@@ -8,7 +8,16 @@ Biquad start-up through a 10 us supply ramp, range from range_l
 .param release = {ramp + 112.4n}
 
 * SUPPLY RAMP
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* The DC value is the steady supply of the reference operating point. The transient starts from the
+* ramp at 0 V.
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* REFERENCE MODE
+* mode is 0 in the reference operating point and 1 through the transient. The controller sits in its
+* reset there, with pug high and rng at L, so pug and rng come from the bench instead and put the bias
+* on its running lines in the deck's range. pu stays with the controller, which keeps a closed switch on
+* every capacitor plate.
+Vmode mode 0 dc 0 pwl(0 1 1 1)
 
 * SOURCES THAT FOLLOW THE SUPPLY
 * The phases, vcm, pu, pug and rng scale with v(vdd), so nothing drives a pin above the rail.
@@ -36,8 +45,8 @@ Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
 Xctrl p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
 Bpu pu_drive 0 V = v(pu_logic)*v(vdd)/{vdd}
-Bpug pug_drive 0 V = v(pug_logic)*v(vdd)/{vdd}
-Brng rng_drive 0 V = v(rng_logic)*v(vdd)/{vdd}
+Bpug pug_drive 0 V = v(mode) > 0.5 ? v(pug_logic)*v(vdd)/{vdd} : 0
+Brng rng_drive 0 V = v(mode) > 0.5 ? v(rng_logic)*v(vdd)/{vdd} : v(rng_in_drive)
 Rpu pu_drive pu 100
 Rpug pug_drive pug 100
 Rrng rng_drive rng 100
@@ -48,12 +57,10 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * REFERENCE BIAS
-* A second bias on a steady supply, started on its running branch, gives the lines and the reference
-* current that the ramped circuit must reach.
-Vddref vddref 0 {vdd}
-Vrngref rngref 0 {range_l*vdd}
-Xref vddref 0 rngref 0 ref_vtail1 ref_vtail2 ref_vbn ref_vbp ref_vcn ref_vcp ref_vcmfb0 ref_vprn ref_vprp ref_vcmi bias
-.nodeset v(xref.nb)=0.7 v(xref.pb)=0.6 v(xref.nr)=0.07
+* The filter's own bias, in an operating point of the whole deck at the steady supply, gives the lines
+* and the reference current that the ramped circuit must reach. It shares the mismatch draw of the
+* device. The nodesets start it on its running branch.
+.nodeset v(xdut.xbias.nb)=0.7 v(xdut.xbias.pb)=0.6 v(xdut.xbias.nr)=0.07
 
 * Weak-inversion floor of the beta multiplier (K = 4), UT ln K across the core resistor. A core on
 * its running branch sits above it, and the zero-current state sits at 0 V.
@@ -66,7 +73,7 @@ Rfloor floor 0 1Meg
 set num_threads=1
 set xtrtol=7
 save v(vdd) v(pu) v(pug) v(outp) v(outn) v(xdut.v1p) v(xdut.sum1p) v(xdut.sum2p) v(floor)
-save v(xdut.xbias.nr) v(xref.nr) v(ref_vbn) v(ref_vbp)
+save v(xdut.xbias.nr) v(xdut.vbn) v(xdut.vbp)
 foreach ota xota1 xota2
   foreach gate gn_outn gn_outp gp_outn gp_outp
     save v(xdut.{$ota}.{$gate})
@@ -80,19 +87,31 @@ if range_l > 0.5
 else
   let period = 50n
 end
+
+* reference bias on its running branch
+* At ss_cold plain Newton and the default stepping fail on the whole deck, and the transient fallback
+* then returns the state at the ramp's 0 V. Longer gmin and source stepping find the running point.
+option itl1=1000 gminsteps=200 srcsteps=200
+let ref_current = 99
+let floor_now = 99
+let ref_vbn = 99
+let ref_vbp = 99
+op
+let ref_current = v(xdut.xbias.nr)
+let floor_now = v(floor)
+let ref_vbn = v(xdut.vbn)
+let ref_vbp = v(xdut.vbp)
+set reference = $curplot
+
 tran 0.2n 14u 0 2n
 write start.raw v(vdd) v(pu) v(pug) v(outp) v(outn)
 
 let read = 12u
 let window = read - period
 let ramp_end = 10u
-
-* reference bias on its running branch
+let ref_current = {$reference}.ref_current
+let floor_now = {$reference}.floor_now
 let reference_ok = 0
-let ref_current = 99
-let floor_now = 99
-meas tran ref_current find v(xref.nr) at=11u
-meas tran floor_now find v(floor) at=11u
 if ref_current < 90 & ref_current > floor_now
   let reference_ok = 1
 end
@@ -113,7 +132,7 @@ if pu_fall < low_from & pug_fall < low_from & pu_late < 0.2 & pug_late < 0.2
 end
 
 * bias start
-let current_error = abs(v(xdut.xbias.nr)/(v(xref.nr) + 1e-12) - 1)
+let current_error = abs(v(xdut.xbias.nr)/(ref_current + 1e-12) - 1)
 let error_at_read = 99
 let inside_since = 99
 meas tran error_at_read find current_error at=$&read
@@ -135,8 +154,8 @@ meas tran cm_worst max cm_error from=$&window to=$&read
 * floating gates against the reference lines
 let gate_window = window
 let gate_period = period
-let gate_line_n = v(ref_vbn)
-let gate_line_p = v(ref_vbp)
+let gate_line_n = {$reference}.ref_vbn
+let gate_line_p = {$reference}.ref_vbp
 source $ROOT/benches/gate_read.ctl
 
 * integrating capacitors at the release, and the charge drawn from vcmi in the microsecond after it
