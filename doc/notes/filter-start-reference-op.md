@@ -12,4 +12,4 @@ The transient fallback ramps from the sources' values at time zero, and the supp
 
 ## Fix
 
-The bench sets itl1=1000, gminsteps=200 and srcsteps=200 before the operating point. spice3 gmin stepping then converges at ss_cold to nr = 53.24 mV (floor 27.85 mV), vbn = 0.7300 V and vbp = 0.4979 V in range L, with rng at L and pug low. gmin stays at 1e-15, so the answer is not shifted. The nominal start figures at the four corners in both ranges are unchanged from those of the bench with a second bias.
+The bench sets itl1=1000, gminsteps=200 and srcsteps=200 before the operating point. spice3 gmin stepping then converges at ss_cold to nr = 53.24 mV (floor 27.85 mV), vbn = 0.7300 V and vbp = 0.4979 V in range L, with rng at L and pug low. gmin stays at 1e-15, so the answer is not shifted. At tt, ss_cold, ss_hot and ff_hot in both ranges the reference current is the same as that of the second bias, and six of the eight runs print the same figures. At ss_cold and ff_hot in range H the transient takes a slightly different path from its new starting point, which moves cm_error_mv by up to 0.04 mV and gate_error_mv by up to 0.013 mV (`signoff sim signoff/biquad.toml start --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0,1 --samples 0`). The same bench with the unused second bias put back moves them by a similar amount, so we read this as solver noise.
