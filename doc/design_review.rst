@@ -390,11 +390,10 @@ on the schematic (build/review/mismatch_tone.txt and mismatch_start.txt).
 - Start in L: cm_error_mv 27.1 to 44.4 (worst, sample 5) and gate_error_mv 2.2 to 13.0 (worst,
   sample 2) in the five samples that printed. Three of the eight gate errors lie above 10 mV
   (10.3, 11.0 and 13.0). Three samples printed nothing, because the bias was 5.2% to 8.3% from the
-  reference at the read. The bench takes its reference current and its gate lines from a second bias
-  instance, and under mismatch that instance draws its own mismatch, so these figures mix the
-  difference between two biases with the error of the floating gates. We have not separated the two,
-  so the start rows under mismatch are open, and the bench needs a reference that shares the
-  device's own lines before they can be judged there.
+  reference at the read. The bench then took its reference current and its gate lines from a second
+  bias instance, which under mismatch draws its own mismatch, so these figures mix the difference
+  between two biases with the error of the floating gates. The bench has since taken its reference
+  from the device's own bias (section on the extracted OTA below).
 
 Layout of the OTA core
 ----------------------
@@ -445,10 +444,12 @@ its final layout (the commands of `make crossings` and `make mismatch`, logs in 
   tau 2.02 ns) and in L 27.8 ns to 44.2 ns. The switch and bias_start figures hold no OTA and are those
   of the earlier table. Every OTA row is met at the five crossings.
 - Tone at ss_cold, eight samples: gain 0.091 dB to 0.096 dB and THD -84.9 dBc to -78.3 dBc (sample 2).
-- Start at ss_cold in L, eight samples: six printed, with cm_error_mv 22.0 to 48.6 (sample 3) and
-  gate_error_mv 3.8 to 10.9 (sample 3, the only one above 10 mV). Samples 2 and 6 printed nothing,
-  because their bias was too far from the bench's reference bias at the read. The bench still takes its
-  reference from a second bias instance with its own mismatch, so start_mismatch stays open.
+- Start at ss_cold in L, eight samples, with the reference taken from an operating point of the
+  filter's own bias (note on the start reference point): every sample printed, with bias_us 0,
+  cm_error_mv 22.0 to 48.6 (sample 3) and gate_error_mv 3.6 to 11.4 (sample 2). Samples 1, 2 and 4 lie
+  above 10 mV (10.3, 11.4 and 10.3), each from one gate pair that sits off its line in common mode, so
+  start_mismatch stays open on the gates. The same seeds on the earlier bench with a second bias
+  printed six samples.
 
 Controller bench and flow
 -------------------------
