@@ -137,7 +137,7 @@ def model_table(spec):
         high = figures(spec, "model", corner, 0, "command.log")
         low = figures(spec, "model", corner, 1, "command.log")
         agree = figures(spec, "agree", corner, 0, "command.log")
-        lines.append(f"| {corner} | {high['corner_khz']:.1f} | {low['corner_khz']:.1f} | {agree['error_db']:+.4f} | "
+        lines.append(f"| {corner} | {high['corner_khz']:.1f} | {low['corner_khz']:.2f} | {agree['error_db']:+.4f} | "
                      f"{high['snr_db']:.1f} | {high['sfdr_db']:.1f} | {agree['time_ratio']:.0f} |")
     return "\n".join(lines)
 

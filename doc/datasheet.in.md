@@ -46,7 +46,7 @@ Model corner at every corner, from the model bench, and its agreement with a tra
 
 {{model}}
 
-SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate above.
+SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate in the OTA section below.
 
 ![Model response with the transistor points](plots/model_response.png)
 

@@ -54,16 +54,16 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | noise_h | at most 150 uV | 148.92 uV | ff_hot range_l=0 | extracted OTA | met |
 | power_h | at most 3 mW | 2.7105 mW | tt range_l=0 | extracted OTA | met |
 | power_l | at most 0.9 mW | 0.84647 mW | tt range_l=1 | extracted OTA | met |
-| model_corner_h | at least 950, at most 1050 kHz | no figure |  | model | pending |
-| model_corner_l | at least 237.5, at most 262.5 kHz | no figure |  | model | pending |
-| model_agreement | at least -0.3, at most 0.3 dB | no figure |  | model and extracted OTA | pending |
-| ctrl_bench | at most 0 | no figure |  | logic | not measured |
-| ctrl_reset | at most 0 | no figure |  | logic | not measured |
-| flow_setup_slow | at least 0 ns | no figure |  | logic | pending |
-| flow_hold_slow | at least 0 ns | no figure |  | logic | pending |
-| flow_setup_fast | at least 0 ns | no figure |  | logic | pending |
-| flow_hold_fast | at least 0 ns | no figure |  | logic | pending |
-| flow_route | at most 0 | no figure |  | logic | pending |
+| model_corner_h | at least 950, at most 1050 kHz | 981.93 kHz | ff_hot range_l=0 | model | met |
+| model_corner_l | at least 237.5, at most 262.5 kHz | 245.6 kHz | ff_hot range_l=1 | model | met |
+| model_agreement | at least -0.3, at most 0.3 dB | -0.0043 dB | ss_cold range_l=0 | model and extracted OTA | met |
+| ctrl_bench | at most 0 | 0 | tt | logic | met |
+| ctrl_reset | at most 0 | 0 | tt | logic | met |
+| flow_setup_slow | at least 0 ns | 37.442 ns | tt | logic | met |
+| flow_hold_slow | at least 0 ns | 0.6803 ns | tt | logic | met |
+| flow_setup_fast | at least 0 ns | 39.129 ns | tt | logic | met |
+| flow_hold_fast | at least 0 ns | 0.1933 ns | tt | logic | met |
+| flow_route | at most 0 | 0 | tt | logic | met |
 | slew_ratio (stretch) | at least 6 | 1.5541 | ss_hot range_l=0 | extracted OTA | unmet (stretch) |
 | offset (stretch) | at least -10, at most 10 mV | 15.306 mV | tt range_l=0, 3sigma of 12 samples | extracted OTA | unmet (stretch) |
 | range_change_cm | at most 50 mV | 32.764 mV | ff_hot range_l=0 | extracted OTA | met |
@@ -73,6 +73,25 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | switch_junction_forward | at most 0.3 V | 0.1475 V | ff_hot range_l=0 | schematic | met |
 | switch_nonoverlap | at least 0 ns | 0.81572 ns | ss_cold range_l=0 | schematic | met |
 | bias_start_us | at most 2 us | 0 us | tt range_l=0 | schematic | met |
+
+## Model
+
+The behavioural model (model/) steps both integrators half-cycle by half-cycle in the charge domain, with the OTA's finite gain, settling with a slew-limited start, kT/C from seeded generators and OTA noise from .noise. Its parameters come from block simulations with the extracted OTA at the same corner (the plateau gain of ota_ac, the time constant and slew current of an integrator step, the noise of both OTAs in their networks, the unit capacitance and the OTA input capacitance) and from the unit counts of the capacitor arrays. The ideal case, with infinite gain, full settling and no noise, is the z-domain response of the unit counts, and it puts the corner at 983.04 kHz in range H and 245.76 kHz in range L, 0.9830 times fs/20, with 0.139 dB of peaking. The integer unit counts sit slightly off the maximally flat values, which gives both the shortfall against fs/20 and the peaking.
+
+Model corner at every corner, from the model bench, and its agreement with a transistor tone of the extracted filter at 250 kHz in range H, from the agree bench:
+
+| Corner | Corner H (kHz) | Corner L (kHz) | Model minus transistors at 250 kHz, H (dB) | SNR to fs/20, H (dB) | SFDR, H (dB) | Transistor time over model time |
+|---|---|---|---|---|---|---|
+| tt | 982.3 | 245.62 | -0.0025 | 69.6 | 90.3 | 5788 |
+| ss_cold | 982.5 | 245.63 | -0.0043 | 71.3 | 91.9 | 5957 |
+| ss_hot | 982.2 | 245.62 | -0.0015 | 69.3 | 89.9 | 5464 |
+| ff_hot | 981.9 | 245.60 | -0.0003 | 68.3 | 89.0 | 5317 |
+
+SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate in the OTA section below.
+
+![Model response with the transistor points](plots/model_response.png)
+
+![Model spectrum at tt](plots/model_spectrum.png)
 
 ## OTA
 
@@ -89,14 +108,14 @@ The OTA in its integrator feedback and load, from the same run: ota_ac (DC gain 
 | ff_hot | H | 66.0 | 170 | 80.9 | 81.4 | 162 | 1.31 | 11.6 |
 | ff_hot | L | 70.8 | 60 | 81.9 | 82.1 |  | 3.49 | 28.1 |
 
-Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise):
+Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise). The last column is the differential noise density at each OTA's summing node at 100 kHz, where the loop holds that node at the OTA's own input noise:
 
-| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | OTA input capacitance (fF) |
-|---|---|---|---|---|---|---|
-| tt | 82.8 | 64.8 | 5.8 | 74.2 | 128.8 | 925 |
-| ss_cold | 69.5 | 56.4 | 4.3 | 61.4 | 108.6 | 944 |
-| ss_hot | 82.5 | 65.6 | 4.2 | 76.1 | 130.0 | 904 |
-| ff_hot | 96.4 | 72.7 | 8.5 | 86.8 | 148.9 | 917 |
+| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | OTA input capacitance (fF) | OTA 1 and 2 density at 100 kHz (nV/√Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 82.8 | 64.8 | 5.8 | 74.2 | 128.8 | 925 | 20.9, 20.9 |
+| ss_cold | 69.5 | 56.4 | 4.3 | 61.4 | 108.6 | 944 | 19.8, 19.8 |
+| ss_hot | 82.5 | 65.6 | 4.2 | 76.1 | 130.0 | 904 | 21.5, 21.5 |
+| ff_hot | 96.4 | 72.7 | 8.5 | 86.8 | 148.9 | 917 | 21.3, 21.3 |
 
 ## Power
 
