@@ -42,6 +42,15 @@ def pending_keys():
     return keys
 
 
+def pending_text():
+    lines = []
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            lines.append(f"- {key}: {reason.strip()}")
+    return "\n".join(lines)
+
+
 def source(bench):
     if bench in MODEL_BENCHES:
         return "model"
@@ -193,6 +202,7 @@ def main():
     estimate = 2 * area + units * pitch ** 2
     fields = {
         "rows": rows_table(arguments.spec),
+        "pending": pending_text(),
         "ota": ota_table(arguments.spec),
         "noise": noise_table(arguments.spec),
         "power": power_table(arguments.spec),

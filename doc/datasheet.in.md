@@ -38,6 +38,10 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 
 {{rows}}
 
+What is not met stands in signoff/pending, which CI prints. The switch row has three recorded attempts. The two stretch rows and the start under mismatch (a review run outside CI) are open with their analysis so far:
+
+{{pending}}
+
 ## Model
 
 The behavioural model (model/) steps both integrators half-cycle by half-cycle in the charge domain, with the OTA's finite gain, settling with a slew-limited start, kT/C from seeded generators and OTA noise from .noise. Its parameters come from block simulations with the extracted OTA at the same corner (the plateau gain of ota_ac, the time constant and slew current of an integrator step, the noise of both OTAs in their networks, the unit capacitance and the OTA input capacitance) and from the unit counts of the capacitor arrays. The ideal case, with infinite gain, full settling and no noise, is the z-domain response of the unit counts, and it puts the corner at {{ideal}}. The integer unit counts sit slightly off the maximally flat values, which gives both the shortfall against fs/20 and the peaking.

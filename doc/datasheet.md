@@ -74,6 +74,13 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | switch_nonoverlap | at least 0 ns | 0.81572 ns | ss_cold range_l=0 | schematic | met |
 | bias_start_us | at most 2 us | 0 us | tt range_l=0 | schematic | met |
 
+What is not met stands in signoff/pending, which CI prints. The switch row has three recorded attempts. The two stretch rows and the start under mismatch (a review run outside CI) are open with their analysis so far:
+
+- biquad:spec:switch_off_terminals: ff_hot: 2.057 V against 1.98 V as built (schematic, no OTA in the bench), 2.058 V and 2.047 V at the crossings ff_hot_high_rc and ff_cold; three recorded attempts (as built, wider holders 2.048 V, wider holders with stronger buffers 2.143 V) leave it unmet, because at 1.98 V any rail-to-rail node that an edge kicks a few millivolts past a rail breaks it, down to 2.006 V from the phase buffers alone (note on the boosted drive)
+- slew_ratio: stretch row, unmet: 1.55 (ss_hot) to 2.25 (ss_cold) against 6 in H (extracted OTA)
+- offset: stretch row, unmet: 3 sigma band -14.0 mV to 15.3 mV against 10 mV at tt in H (extracted OTA), up from 6.1 mV before the two-step release; probe runs confirm that the gates, held on their lines until pug falls, take up none of the summing-node offset (note on the offset spread); one attempt, summing-node shorts during pug, gave -5.5 mV to 6.0 mV but raised gate_error_mv under mismatch above 10 mV in 5 of 8 samples on the earlier start bench, so it is not adopted
+- start_mismatch: make mismatch with the extracted OTA, start at ss_cold in L, reference from an operating point of the device's own bias: all 8 samples print, gate_error_mv 3.6 mV to 11.4 mV against 10 mV, 3 of 8 above (samples 1, 2 and 4), each a common-mode offset of one floating-gate pair from its line, whose cause is not yet found
+
 ## Model
 
 The behavioural model (model/) steps both integrators half-cycle by half-cycle in the charge domain, with the OTA's finite gain, settling with a slew-limited start, kT/C from seeded generators and OTA noise from .noise. Its parameters come from block simulations with the extracted OTA at the same corner (the plateau gain of ota_ac, the time constant and slew current of an integrator step, the noise of both OTAs in their networks, the unit capacitance and the OTA input capacitance) and from the unit counts of the capacitor arrays. The ideal case, with infinite gain, full settling and no noise, is the z-domain response of the unit counts, and it puts the corner at 983.04 kHz in range H and 245.76 kHz in range L, 0.9830 times fs/20, with 0.139 dB of peaking. The integer unit counts sit slightly off the maximally flat values, which gives both the shortfall against fs/20 and the peaking.
