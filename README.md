@@ -186,12 +186,13 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 668 s of wall time and 4,550 s (76 minutes) of CPU time, build, layout and
+machine (8 cores) it took 961 s of wall time and 6,159 s (103 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
-The longest runs were the four tones (269 s to 315 s each), the start bench in range H (171 s to 188 s
-each), the twelve offset samples (874 s together), the range changes (79 s to 95 s each) and the slew
-steps (85 s to 88 s each). On 2 cores the same CPU time would take about 40 minutes, an estimate from
-the CPU time and not a run.
+The longest runs were the four tones (278 s to 323 s each), the four agreement runs with their short
+transistor tones (170 s to 201 s each), the start bench in range H (145 s to 162 s each), the twelve
+offset samples (936 s together) and the eight model runs (49 s to 91 s each). The OpenROAD flow took
+78 s. On 2 cores the same CPU time would take about 52 minutes, an estimate from the CPU time and not a
+run.
 
 ## Repository
 

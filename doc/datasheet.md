@@ -50,7 +50,7 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | pm_cmfb | at least 50 deg | 81.433 deg | ff_hot range_l=0 | extracted OTA | met |
 | startup_bias | at most 2 us | 0.45126 us | ss_cold range_l=0 | extracted OTA | met |
 | startup_cm | at most 50 mV | 35.532 mV | ff_hot range_l=1 | extracted OTA | met |
-| startup_gates | at most 10 mV | 4.5399 mV | ss_cold range_l=0 | extracted OTA | met |
+| startup_gates | at most 10 mV | 4.5391 mV | ss_cold range_l=0 | extracted OTA | met |
 | noise_h | at most 150 uV | 148.92 uV | ff_hot range_l=0 | extracted OTA | met |
 | power_h | at most 3 mW | 2.7105 mW | tt range_l=0 | extracted OTA | met |
 | power_l | at most 0.9 mW | 0.84647 mW | tt range_l=1 | extracted OTA | met |
@@ -89,10 +89,10 @@ Model corner at every corner, from the model bench, and its agreement with a tra
 
 | Corner | Corner H (kHz) | Corner L (kHz) | Model minus transistors at 250 kHz, H (dB) | SNR to fs/20, H (dB) | SFDR, H (dB) | Transistor time over model time |
 |---|---|---|---|---|---|---|
-| tt | 982.3 | 245.62 | -0.0025 | 69.6 | 90.3 | 5788 |
-| ss_cold | 982.5 | 245.63 | -0.0043 | 71.3 | 91.9 | 5957 |
-| ss_hot | 982.2 | 245.62 | -0.0015 | 69.3 | 89.9 | 5464 |
-| ff_hot | 981.9 | 245.60 | -0.0003 | 68.3 | 89.0 | 5317 |
+| tt | 982.3 | 245.62 | -0.0025 | 69.6 | 90.3 | 4999 |
+| ss_cold | 982.5 | 245.63 | -0.0043 | 71.3 | 91.9 | 5482 |
+| ss_hot | 982.2 | 245.62 | -0.0015 | 69.3 | 89.9 | 4855 |
+| ff_hot | 981.9 | 245.60 | -0.0003 | 68.3 | 89.0 | 4538 |
 
 SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate in the OTA section below.
 
