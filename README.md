@@ -80,11 +80,11 @@ gives every row with its source and the OTA's own figures at each corner.
 | offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 15.3 mV (band -14.0 mV to 15.3 mV), tt H | extracted | unmet |
 | range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 32.8 mV, ff_hot | extracted | met |
 | range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 2.51 mV, ff_hot | extracted | met |
-| bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | none | met |
-| switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.81 V, ff_hot | none | met |
-| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | none | pending |
-| switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | none | met |
-| switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | none | met |
+| bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | schematic, no OTA | met |
+| switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.81 V, ff_hot | schematic, no OTA | met |
+| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | schematic, no OTA | pending, three attempts |
+| switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | schematic, no OTA | met |
+| switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | schematic, no OTA | met |
 
 The OTA's own configuration, signoff/ota.toml, judges the layout and holds ota_gain on the extracted
 OTA (66.0 dB at ff_hot in H, the same figure as above). It gives SIGNOFF PASS.
