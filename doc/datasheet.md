@@ -77,9 +77,9 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 What is not met stands in signoff/pending, which CI prints. The switch row has three recorded attempts. The two stretch rows and the start under mismatch (a review run outside CI) are open with their analysis so far:
 
 - biquad:spec:switch_off_terminals: ff_hot: 2.057 V against 1.98 V as built (schematic, no OTA in the bench), 2.058 V and 2.047 V at the crossings ff_hot_high_rc and ff_cold; three recorded attempts (as built, wider holders 2.048 V, wider holders with stronger buffers 2.143 V) leave it unmet, because at 1.98 V any rail-to-rail node that an edge kicks a few millivolts past a rail breaks it, down to 2.006 V from the phase buffers alone (note on the boosted drive)
-- slew_ratio: stretch row, unmet: 1.55 (ss_hot) to 2.25 (ss_cold) against 6 in H (extracted OTA)
-- offset: stretch row, unmet: 3 sigma band -14.0 mV to 15.3 mV against 10 mV at tt in H (extracted OTA), up from 6.1 mV before the two-step release; probe runs confirm that the gates, held on their lines until pug falls, take up none of the summing-node offset (note on the offset spread); one attempt, summing-node shorts during pug, gave -5.5 mV to 6.0 mV but raised gate_error_mv under mismatch above 10 mV in 5 of 8 samples on the earlier start bench, so it is not adopted
-- start_mismatch: make mismatch with the extracted OTA, start at ss_cold in L, reference from an operating point of the device's own bias: all 8 samples print, gate_error_mv 3.6 mV to 11.4 mV against 10 mV, 3 of 8 above (samples 1, 2 and 4), each a common-mode offset of one floating-gate pair from its line, whose cause is not yet found
+- slew_ratio: stretch row, unmet: 1.55 (ss_hot) to 2.25 (ss_cold) against 6 in H (extracted OTA); five recorded attempts on larger Cb, more of the sink on the floating gates and wider cascodes reach 2.27 (tt) and 1.77 (ss_hot) at best; 6 needs about 2.2 mA per side at tt, 11 to 15 times the quiescent current of the driven devices, which the power budget in H does not allow (note on the slew ratio)
+- offset: stretch row, unmet as built: 3 sigma band -14.0 mV to 15.3 mV against 10 mV at tt in H (extracted OTA); probe runs confirm that the gates, held on their lines until pug falls, take up none of the summing-node offset; three recorded attempts, best -5.5 mV to 6.0 mV with summing-node shorts and output gates while pug is high, which leaves the start gate error under mismatch as it was but is not yet run at ss_hot and ff_hot or through tone, settle, noise and power, so it is not in the cells (note on the offset spread)
+- start_mismatch: make mismatch with the extracted OTA, start at ss_cold in L, reference from the device's own bias: gate_error_mv 3.6 mV to 11.4 mV against 10 mV, 3 of 8 samples above; mostly the step of vbn or vbp when the range-L line drive lets go at pug (note on the start gate mismatch); three recorded attempts reach 7.9 mV (line drive released with pu) and 5.1 mV, but each puts a sample's cm_error_mv above 50 mV or leaves a sample with no reference, so none is adopted
 
 ## Model
 
