@@ -38,7 +38,7 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 
 {{rows}}
 
-What is not met stands in signoff/pending, which CI prints. The switch row has three recorded attempts. The two stretch rows and the start under mismatch (a review run outside CI) are open with their analysis so far:
+What is not met stands in signoff/pending, which CI prints. Each row there has at least three recorded attempts and its best figure in the note that it names. The start under mismatch is a review run outside CI.
 
 {{pending}}
 

@@ -74,7 +74,7 @@ Every row, its limit and its worst figure over the four corners and both ranges 
 | switch_nonoverlap | at least 0 ns | 0.81572 ns | ss_cold range_l=0 | schematic | met |
 | bias_start_us | at most 2 us | 0 us | tt range_l=0 | schematic | met |
 
-What is not met stands in signoff/pending, which CI prints. The switch row has three recorded attempts. The two stretch rows and the start under mismatch (a review run outside CI) are open with their analysis so far:
+What is not met stands in signoff/pending, which CI prints. Each row there has at least three recorded attempts and its best figure in the note that it names. The start under mismatch is a review run outside CI.
 
 - biquad:spec:switch_off_terminals: ff_hot: 2.057 V against 1.98 V as built (schematic, no OTA in the bench), 2.058 V and 2.047 V at the crossings ff_hot_high_rc and ff_cold; three recorded attempts (as built, wider holders 2.048 V, wider holders with stronger buffers 2.143 V) leave it unmet, because at 1.98 V any rail-to-rail node that an edge kicks a few millivolts past a rail breaks it, down to 2.006 V from the phase buffers alone (note on the boosted drive)
 - slew_ratio: stretch row, unmet: 1.55 (ss_hot) to 2.25 (ss_cold) against 6 in H (extracted OTA); five recorded attempts on larger Cb, more of the sink on the floating gates and wider cascodes reach 2.27 (tt) and 1.77 (ss_hot) at best; 6 needs about 2.2 mA per side at tt, 11 to 15 times the quiescent current of the driven devices, which the power budget in H does not allow (note on the slew ratio)
