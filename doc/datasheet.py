@@ -4,14 +4,18 @@ import argparse
 import csv
 import json
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from rakebaseband.figures import printed_figures  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NO_OTA = {"switch", "bias_start"}
 MODEL_BENCHES = {"model"}
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 def load_rows():
@@ -89,15 +93,7 @@ def figures(spec, bench, corner, range_l, log_name="run.log"):
     log = spec / bench / f"{corner}_range_l_{range_l}" / log_name
     if not log.exists():
         raise SystemExit(f"missing run: {log}")
-    values = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
+    return printed_figures(log.read_text())
 
 
 def ota_table(spec):

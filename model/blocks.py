@@ -5,9 +5,10 @@ import resource
 import subprocess
 from pathlib import Path
 
+from rakebaseband.figures import printed_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # Leaf blocks that the decks take from the configured netlist, never from cells/.
@@ -73,11 +74,7 @@ def simulate(deck, header, netlist, folder, required, name=None):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(result.stdout)
     missing = [key for key in required if key not in figures]
     if missing:
         raise BlockError(f"{name}: no {', '.join(missing)} in its log")

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from rakebaseband.figures import printed_figures  # noqa: E402
 from rakebaseband.rawfile import read_raw  # noqa: E402
 from rakebaseband.tone import amplitude, sample_at  # noqa: E402
 from tone_post import (CLOCK_PERIOD, MEASURED_PERIODS, SAMPLE_PHASE,  # noqa: E402
@@ -113,17 +114,6 @@ def start_plot(raw_path, out, corner):
     plt.close(figure)
 
 
-def printed(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            pass
-    return values
-
-
 def model_plots(model_runs, agree_runs, out):
     """Model magnitude response at every corner in both ranges with the transistor tone on it,
     and the model's long spectrum at tt in range H."""
@@ -132,10 +122,11 @@ def model_plots(model_runs, agree_runs, out):
         for index, corner in enumerate(CORNERS):
             folder = model_runs / f"{corner}_range_l_{range_l}.0"
             response = np.loadtxt(folder / "response.csv", delimiter=",", skiprows=1)
-            dc_gain = printed(folder / "command.log")["dc_gain_db"]
+            dc_gain = printed_figures((folder / "command.log").read_text())["dc_gain_db"]
             axis.semilogx(response[:, 0] / 1e3, response[:, 1] + dc_gain, color=f"C{index}", label=corner)
             if range_l == 0:
-                agree = printed(agree_runs / f"{corner}_range_l_0.0" / "command.log")
+                log = agree_runs / f"{corner}_range_l_0.0" / "command.log"
+                agree = printed_figures(log.read_text())
                 axis.semilogx(250, agree["transistor_gain_db"], "o", color=f"C{index}", markersize=4)
         axis.axhline(-3, color="0.6", linestyle=":")
         axis.set_title(f"range {name}", fontsize=9)
@@ -151,7 +142,7 @@ def model_plots(model_runs, agree_runs, out):
 
     folder = model_runs / "tt_range_l_0.0"
     spectrum = np.loadtxt(folder / "spectrum.csv", delimiter=",", skiprows=1)
-    figures = printed(folder / "command.log")
+    figures = printed_figures((folder / "command.log").read_text())
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.plot(spectrum[1:, 0] / 1e6, spectrum[1:, 1], color="C0", linewidth=0.5)
     axis.set_xlabel("frequency (MHz)")
