@@ -149,7 +149,8 @@ let band_high = fs/20
 set band_high = "$&band_high"
 noise v(sum1p, sum1n) vinp dec 20 1e3 1e10
 set wide1 = "$&onoise_total"
-* The spectrum of the first noise run is plot noise1, and point 40 of dec 20 from 1 kHz is 100 kHz.
+* The spectra of the first and third noise runs are plots noise1 and noise5, and point 40 of dec 20
+* from 1 kHz is 100 kHz. The densities print only where both points sit there.
 * In band the loop holds the summing node at the OTA's own input noise, so this is its density.
 let density_hz = noise1.frequency[40]
 let density = 1e9*noise1.onoise_spectrum[40]
@@ -166,7 +167,9 @@ set gates1 = "$&gates"
 * OTA 2
 noise v(sum2p, sum2n) vinp dec 20 1e3 1e10
 set wide2 = "$&onoise_total"
+let density_hz = noise5.frequency[40]
 let density = 1e9*noise5.onoise_spectrum[40]
+set density2_hz = "$&density_hz"
 set density2 = "$&density"
 noise v(sum2p, sum2n) vinp dec 20 1e3 $band_high 1
 set band2 = "$&onoise_total"
@@ -201,7 +204,7 @@ echo "ota1_uv = $&ota1_uv"
 echo "ota2_uv = $&ota2_uv"
 echo "gates_uv = $&gates_uv"
 echo "ktc_uv = $&ktc_uv"
-if abs($density_hz - 1e5) < 1
+if abs($density_hz - 1e5) < 1 & abs($density2_hz - 1e5) < 1
   echo "ota1_density_nv = $density1"
   echo "ota2_density_nv = $density2"
 end
