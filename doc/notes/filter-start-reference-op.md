@@ -4,7 +4,7 @@
 
 The start bench now takes its reference current and gate lines from an operating point of the whole deck at the steady supply, with the filter's own bias on its running branch, so that the reference shares the device's mismatch draw. In its first form this operating point used ngspice's default stepping. At tt in range L it converged and the figures matched those of the earlier bench with a second bias. At ss_cold in range L, Newton, dynamic gmin, true gmin and source stepping all failed, and the transient fallback returned the state at the start of the ramp (vdd at 0 V, nr at -0.35 uV). The floor check then rejected the reference, so the run printed no start figure.
 
-The runs were on the schematic (`signoff sim signoff/biquad.toml start --corner tt,ss_cold --at range_l=1 --samples 0`).
+The runs were with the OTA extracted and the other blocks on their schematics (`signoff sim signoff/biquad.toml start --corner tt,ss_cold --at range_l=1 --samples 0`).
 
 ## Cause
 
