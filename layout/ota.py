@@ -64,9 +64,6 @@ class Layout:
         self.cell.add(gdstk.rectangle((min(ax, bx), min(ay, by)), (max(ax, bx), max(ay, by)),
                                       layer=number, datatype=datatype))
 
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, self.point(x, y), layer=LAYERS[layer][0], texttype=LABEL_TYPE))
-
     def via(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
@@ -717,7 +714,7 @@ def draw_core(cell):
         line = line_y[net]
         trunk = positions[net][0]
         riser = centre(array_ports[net][1])[0]
-        drain = [rectangle for rectangle in bias_ports[net]][0]
+        drain = bias_ports[net][0]
         drain_x = centre(drain)[0]
         left = min(trunk, riser, drain_x) - 0.9
         right = max(trunk, riser, drain_x) + 0.9
