@@ -186,7 +186,7 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 961 s of wall time and 6,159 s (103 minutes) of CPU time, build, layout and
+machine (8 cores) it took 961 s of wall time and 6,239 s (104 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
 The longest runs were the four tones (278 s to 323 s each), the four agreement runs with their short
 transistor tones (170 s to 201 s each), the start bench in range H (145 s to 162 s each), the twelve
