@@ -3,6 +3,7 @@
 * capacitor, a 12-unit step branch in place of C3, the shared C2 and C4 plate and the next stage's load.
 * Every MIM has its top plate on the OTA side, as in the parent.
 * The including deck sets start, p1_fall, p1d_fall and p2_rise.
+.include cells/caparrays.spice
 
 * SOURCES
 Vdd vdd 0 {vdd}
@@ -71,10 +72,10 @@ XMSN2 otasn p2q sump vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40
 
 * DAMPING C4 AND OUTPUT SAMPLING C2
 * One signal plate, as in the parent. C2 samples the output against vcmi in phase 2.
-XC4P ota4p fbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XC4N ota4n fbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XC2P vcmi fbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
-XC2N vcmi fbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
+XC4P ota4p fbp vss cap_c4
+XC4N ota4n fbn vss cap_c4
+XC2P vcmi fbp vss cap_c2
+XC2N vcmi fbn vss cap_c2
 XTFP1 fbp vcm p1g p1db vdd vss tgate wn=54 wp=108
 XTFN1 fbn vcm p1g p1db vdd vss tgate wn=54 wp=108
 XTFP2 fbp outp p2g p2db vdd vss tgate wn=54 wp=108
@@ -85,8 +86,8 @@ XM4P2 ota4p p2q sumn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40
 XM4N2 ota4n p2q sump vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * INTEGRATING CAPACITOR CB AND LOAD
-XCBP sumn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=16
-XCBN sump outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=16
+XCBP sumn outp vss cap_cb
+XCBN sump outn vss cap_cb
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 
@@ -95,3 +96,18 @@ XMPUP sump puq vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.
 XMPUN sumn puq vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XTPUP outp vcm puq pub vdd vss tgate wn=20 wp=40
 XTPUN outn vcm puq pub vdd vss tgate wn=20 wp=40
+
+* WIRE LOAD
+* As in the parent. The step branch's bottom plates are 12 units of the arrays' estimate.
+Cw_sump sump vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sumn sumn vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_ota4p ota4p vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_ota4n ota4n vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_otasp otasp vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_otasn otasn vss 3f $ estimate, 30 um of met1; removed once drawn
+Cw_sigsp sigsp vss 34.5f $ estimate, 12 bottom plates; removed once drawn
+Cw_sigsn sigsn vss 34.5f $ estimate, 12 bottom plates; removed once drawn
+Cw_fbp fbp vss 5f $ estimate, 50 um of met1; removed once drawn
+Cw_fbn fbn vss 5f $ estimate, 50 um of met1; removed once drawn
+Cw_outp outp vss 10f $ estimate, 100 um of met1; removed once drawn
+Cw_outn outn vss 10f $ estimate, 100 um of met1; removed once drawn

@@ -21,14 +21,14 @@ Xbias vdd vss rng pu vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
 * OTA 1 IN PHASE 1
 Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp pu ota
 Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 on off off on pu pub cmfb
-XCAp sum1p v1p cap_ca
-XCAn sum1n v1n cap_ca
-XC1p sum1p inp cap_c1
-XC1n sum1n inn cap_c1
-XC2p sum1p vcm cap_c2
-XC2n sum1n vcm cap_c2
-Cw_sum1p sum1p vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_sum1n sum1n vss 4f $ estimate, 40 um of met1; removed once drawn
+XCAp sum1p v1p vss cap_ca
+XCAn sum1n v1n vss cap_ca
+XC1p sum1p inp vss cap_c1
+XC1n sum1n inn vss cap_c1
+XC2p sum1p vcm vss cap_c2
+XC2n sum1n vcm vss cap_c2
+Cw_sum1p sum1p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sum1n sum1n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
 Cw_v1p v1p vss 8f $ estimate, 80 um of met1; removed once drawn
 Cw_v1n v1n vss 8f $ estimate, 80 um of met1; removed once drawn
 
@@ -36,18 +36,18 @@ Cw_v1n v1n vss 8f $ estimate, 80 um of met1; removed once drawn
 * C4 joins the output to the summing node in this phase, and C2 samples the output against vcmi.
 Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp pu ota
 Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 on off off on pu pub cmfb
-XCBp sum2p outp cap_cb
-XCBn sum2n outn cap_cb
-XC3p sum2p vcm cap_c3
-XC3n sum2n vcm cap_c3
-XC4p sum2p outp cap_c4
-XC4n sum2n outn cap_c4
-XC2op outp vcmi cap_c2
-XC2on outn vcmi cap_c2
+XCBp sum2p outp vss cap_cb
+XCBn sum2n outn vss cap_cb
+XC3p sum2p vcm vss cap_c3
+XC3n sum2n vcm vss cap_c3
+XC4p sum2p outp vss cap_c4
+XC4n sum2n outn vss cap_c4
+XC2op vcmi outp vss cap_c2
+XC2on vcmi outn vss cap_c2
 Cloadp outp vss 1p
 Cloadn outn vss 1p
-Cw_sum2p sum2p vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_sum2n sum2n vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_sum2p sum2p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sum2n sum2n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
 Cw_outp outp vss 10f $ estimate, 100 um of met1; removed once drawn
 Cw_outn outn vss 10f $ estimate, 100 um of met1; removed once drawn
 

@@ -50,10 +50,10 @@ Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 p1g p1dqb p2g p2dqb puq puqb cmfb
 Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2g p2dqb p1g p1dqb puq puqb cmfb
 
 * INTEGRATOR 1 BRANCHES
-XC1p top1p c1p cap_c1
-XC1n top1n c1n cap_c1
-XC2p top1p fbp cap_c2
-XC2n top1n fbn cap_c2
+XC1p top1p c1p vss cap_c1
+XC1n top1n c1n vss cap_c1
+XC2p top1p fbp vss cap_c2
+XC2n top1n fbn vss cap_c2
 XS1p c1p inp p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15
 XS1n c1n inn p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15
 XS2p c1p vcm p2g p2dqb vdd vss tgate wn=24 wp=48 l=0.15
@@ -64,10 +64,10 @@ XM2p top1p p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.
 XM2n top1n p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * INTEGRATOR 2 BRANCHES
-XC3p top2p c3p cap_c3
-XC3n top2n c3n cap_c3
-XC4p top2p fbp cap_c4
-XC4n top2n fbn cap_c4
+XC3p top2p c3p vss cap_c3
+XC3n top2n c3n vss cap_c3
+XC4p top2p fbp vss cap_c4
+XC4n top2n fbn vss cap_c4
 XS3p c3p v1p p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15
 XS3n c3n v1n p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15
 XS4p c3p vcm p1g p1dqb vdd vss tgate wn=32 wp=64 l=0.15

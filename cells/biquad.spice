@@ -30,17 +30,17 @@ Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp pugq o
 Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 p2g p2dqb p1g p1dqb puq puqb cmfb
 
 * INTEGRATING CAPACITORS
-XCAp sum1p v1p cap_ca
-XCAn sum1n v1n cap_ca
-XCBp sum2p outp cap_cb
-XCBn sum2n outn cap_cb
+XCAp sum1p v1p vss cap_ca
+XCAn sum1n v1n vss cap_ca
+XCBp sum2p outp vss cap_cb
+XCBn sum2n outn vss cap_cb
 
 * INPUT AND FEEDBACK BRANCHES OF INTEGRATOR 1
 * C1 and C2 share their OTA plate (top1), which sees the same phasing for both.
-XC1p top1p c1p cap_c1
-XC1n top1n c1n cap_c1
-XC2p top1p fbp cap_c2
-XC2n top1n fbn cap_c2
+XC1p top1p c1p vss cap_c1
+XC1n top1n c1n vss cap_c1
+XC2p top1p fbp vss cap_c2
+XC2n top1n fbn vss cap_c2
 XS1p c1p inp p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15 $ 195 ohm peak at ss_hot with the boost, Ron*C1 0.23 ns
 XS1n c1n inn p1g p1dqb vdd vss tgate wn=24 wp=48 l=0.15 $ as XS1p
 XS2p c1p vcm p2g p2dqb vdd vss tgate wn=24 wp=48 l=0.15 $ as XS1p
@@ -52,10 +52,10 @@ XM2n top1n p2q vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.
 
 * INPUT AND DAMPING BRANCHES OF INTEGRATOR 2
 * C4 and C2 both sample the output in p2d, so they share their signal plate (fb).
-XC3p top2p c3p cap_c3
-XC3n top2n c3n cap_c3
-XC4p top2p fbp cap_c4
-XC4n top2n fbn cap_c4
+XC3p top2p c3p vss cap_c3
+XC3n top2n c3n vss cap_c3
+XC4p top2p fbp vss cap_c4
+XC4n top2n fbn vss cap_c4
 XS3p c3p v1p p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15 $ 146 ohm peak at ss_hot with the boost, Ron*C3 0.24 ns
 XS3n c3n v1n p2g p2dqb vdd vss tgate wn=32 wp=64 l=0.15 $ as XS3p
 XS4p c3p vcm p1g p1dqb vdd vss tgate wn=32 wp=64 l=0.15 $ as XS3p
@@ -81,10 +81,10 @@ XS8p outp vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
 XS8n outn vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
 
 * WIRE LOAD
-Cw_sum1p sum1p vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_sum1n sum1n vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_sum2p sum2p vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_sum2n sum2n vss 4f $ estimate, 40 um of met1; removed once drawn
+Cw_sum1p sum1p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sum1n sum1n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sum2p sum2p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
+Cw_sum2n sum2n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
 Cw_top1p top1p vss 3f $ estimate, 30 um of met1; removed once drawn
 Cw_top1n top1n vss 3f $ estimate, 30 um of met1; removed once drawn
 Cw_top2p top2p vss 3f $ estimate, 30 um of met1; removed once drawn

@@ -4,6 +4,10 @@ from pathlib import Path
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
 
+# Bottom plate to substrate of one 10 um unit in Magic's extraction: 12.37 aF/um2 over its area and
+# 41 aF/um along its edge. The kit's MIM model has none, so it stands as a wire load until drawn.
+BOTTOM_PLATE_FF = 12.37e-3 * 100 + 41e-3 * 40
+
 # Units for each array, per half
 ARRAYS = {
     "cap_c1": (5, "input sampling"),
@@ -17,9 +21,10 @@ ARRAYS = {
 
 def array_netlist(name, units, role):
     # Port a is the top plate (c0), placed on the OTA side of every array.
-    lines = [f".subckt {name} a b", f"* {role.upper()}, {units} UNITS"]
+    lines = [f".subckt {name} a b vss", f"* {role.upper()}, {units} UNITS"]
     for index in range(1, units + 1):
         lines.append(f"XU{index} a b {UNIT}")
+    lines.append(f"Cbottom b vss {units * BOTTOM_PLATE_FF:.2f}f $ estimate, {units} bottom plates; removed once drawn")
     lines.append(".ends")
     return "\n".join(lines)
 
