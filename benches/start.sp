@@ -151,6 +151,11 @@ let cm_error = abs((v(outp) + v(outn))/2 - 0.9)
 let cm_worst = 99
 meas tran cm_worst max cm_error from=$&window to=$&read
 
+* its mean over the same clock, without the switching glitch that every clock has
+let cm_offset = (v(outp) + v(outn))/2 - 0.9
+let cm_mean = 99
+meas tran cm_mean avg cm_offset from=$&window to=$&read
+
 * floating gates against the reference lines
 let gate_window = window
 let gate_period = period
@@ -188,6 +193,10 @@ if reference_ok = 1 & pu_ok = 1 & bias_started = 1
   if cm_worst < 90
     let cm_error_mv = cm_worst*1e3
     echo "cm_error_mv = $&cm_error_mv"
+  end
+  if cm_mean < 90
+    let cm_mean_error_mv = abs(cm_mean)*1e3
+    echo "cm_mean_error_mv = $&cm_mean_error_mv"
   end
   if gate_missing = 0
     let gate_error_mv = gate_worst*1e3

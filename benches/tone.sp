@@ -12,8 +12,10 @@ Vvcm vcm_drive 0 0.9
 Rvcm vcm_drive vcm 10
 
 * INPUT TONE
-Vinp srcp 0 sin(0.9 {amplitude} {tone} 0 0 0)
-Vinn srcn 0 sin(0.9 {amplitude} {tone} 0 0 180)
+* phase sets where in the tone pu and pug fall (degrees at time 0).
+.param phase = 0
+Vinp srcp 0 sin(0.9 {amplitude} {tone} 0 0 {phase})
+Vinn srcn 0 sin(0.9 {amplitude} {tone} 0 0 {phase + 180})
 Rinp srcp inp 500
 Rinn srcn inn 500
 

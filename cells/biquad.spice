@@ -80,6 +80,15 @@ XS7n v1n vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
 XS8p outp vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
 XS8n outn vcm puq puqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p
 
+* DIFFERENCE HOLD
+* While pug holds the floating gates, each integrator's summing nodes and outputs are joined, so
+* no difference is frozen onto the gates at the release. The OTA's own offset then reaches its
+* gates after pug falls, and a signal present through power-up leaves no charge behind.
+XM7 sum1p pugq sum1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 250 ohm, so the input charge of each clock leaves no difference behind
+XM8 sum2p pugq sum2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XM7
+XS9 v1p v1n pugq pugqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS7p, about 350 ohm across the outputs at tt
+XS10 outp outn pugq pugqb vdd vss tgate wn=20 wp=40 l=0.15 $ as XS9
+
 * WIRE LOAD
 Cw_sum1p sum1p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
 Cw_sum1n sum1n vss 50f $ estimate, top-plate wiring of the array; removed once drawn

@@ -67,10 +67,48 @@ def source(bench):
     return "extracted OTA"
 
 
+def load_values(spec):
+    """Every value that the runs gave each row, as (where, value) pairs keyed by the row's name."""
+    values = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise SystemExit(f"values.csv: unparsed value in {record}")
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def spread(values):
+    """Least, typical (tt, range H then L) and greatest over the corners, and mean and sigma over samples."""
+    corners = [value for where, value in values if "sample" not in where]
+    samples = [value for where, value in values if "sample" in where]
+    typical = [value for where, value in values if where.startswith("tt ") and "sample" not in where]
+    if not corners:
+        corners = samples
+    least = number(min(corners)) if corners else ""
+    greatest = number(max(corners)) if corners else ""
+    typical_text = " / ".join(number(value) for value in typical)
+    if len(samples) > 1:
+        mean = sum(samples) / len(samples)
+        sigma = (sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)) ** 0.5
+        sampled = f"{number(mean)}, {number(sigma)} ({len(samples)})"
+    else:
+        sampled = ""
+    return least, typical_text, greatest, sampled
+
+
 def rows_table(spec):
     table = load_table(spec)
+    values = load_values(spec)
     pending = pending_keys()
-    lines = ["| Row | Limit | Worst figure | Where | Source | Status |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Min | Typ | Max | Mean, sigma (samples) | Worst figure | Where | Source | Status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in load_rows():
         found = table.get(row["about"])
         if found is None:
@@ -85,7 +123,9 @@ def rows_table(spec):
             status = found["status"]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         limit = f"{found['limit']} {found['unit']}".strip()
-        lines.append(f"| {name} | {limit} | {worst} | {found['where']} | {source(bench)} | {status} |")
+        least, typical, greatest, sampled = spread(values.get(row["name"], []))
+        lines.append(f"| {name} | {limit} | {least} | {typical} | {greatest} | {sampled} | {worst} | "
+                     f"{found['where']} | {source(bench)} | {status} |")
     return "\n".join(lines)
 
 
