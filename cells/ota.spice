@@ -6,26 +6,26 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.76
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ copy of XM1
 
 * NMOS FOLDED SOURCES
-XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 mult=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
-XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=20 mult=20 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
-XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
-XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=10 mult=10 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
+XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
+XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
+XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
 
 * CASCODES
-XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ 150 uA, gm/ID 12, nfet L 0.5 tt; eight two-finger units
-XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ copy of XM7
-XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
-XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
+XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ 150 uA, gm/ID 12, nfet L 0.5 tt; eight two-finger units
+XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ copy of XM7
+XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=30 mult=30 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=30 mult=30 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
 
 * PMOS TOP SOURCES
 XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
 XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
-XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=7 mult=7 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
-XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=10 mult=10 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
-XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=7 mult=7 $ copy of XCB1
-XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=10 mult=10 $ copy of XCB2
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mf=16 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
+XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mf=22 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
+XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mf=16 $ copy of XCB1
+XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mf=22 $ copy of XCB2
 
 * PSEUDO-RESISTORS
 * Bodies sit on the bias line in their own p-well (deep n-well), so the junctions on a floating gate

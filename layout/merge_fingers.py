@@ -39,7 +39,8 @@ def schematic_names(lines):
 
 
 def merge(lines, names=None):
-    """Return the netlist with devices of equal model, size and nets as one instance with m and mult."""
+    """Return the netlist with devices of equal model, size and nets as one instance with m and the
+    kit's mismatch multiplier."""
     names = names or {}
     groups = OrderedDict()
     others = []
@@ -49,7 +50,7 @@ def merge(lines, names=None):
             others.append(line)
             continue
         _, nets, model, parameters = parts
-        if "m" in parameters or "mult" in parameters:
+        if {"m", "mult", "mf"} & set(parameters):
             raise ValueError(f"already multiplied: {line.strip()}")
         if "fet" in model and nets[0] > nets[2]:
             nets = [nets[2], nets[1], nets[0], nets[3]]
@@ -71,7 +72,9 @@ def merge(lines, names=None):
             name = f"{name}_{index}"
         used.add(name)
         areas = "".join(f" {key}={total / count:.6g}" for key, total in group["sums"].items())
-        merged.append(f"{name} {' '.join(nets)} {model} w={width} l={length}{areas} m={count} mult={count}\n")
+        # The kit's MIM model scales its mismatch with mf, and its MOS models with mult.
+        multiplier = "mf" if "cap_mim" in model else "mult"
+        merged.append(f"{name} {' '.join(nets)} {model} w={width} l={length}{areas} m={count} {multiplier}={count}\n")
 
     ends = next(index for index, line in enumerate(others) if re.match(r"\s*\.ends", line, re.IGNORECASE))
     return others[:ends] + merged + others[ends:]
