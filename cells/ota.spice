@@ -22,10 +22,10 @@ XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.
 XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
-XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mf=16 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
-XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mf=22 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
-XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mf=16 $ copy of XCB1
-XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mf=22 $ copy of XCB2
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
+XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
+XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ copy of XCB1
+XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ copy of XCB2
 
 * PSEUDO-RESISTORS
 * Bodies sit on the bias line in their own p-well (deep n-well), so the junctions on a floating gate

@@ -72,9 +72,9 @@ def merge(lines, names=None):
             name = f"{name}_{index}"
         used.add(name)
         areas = "".join(f" {key}={total / count:.6g}" for key, total in group["sums"].items())
-        # The kit's MIM model scales its mismatch with mf, and its MOS models with mult.
-        multiplier = "mf" if "cap_mim" in model else "mult"
-        merged.append(f"{name} {' '.join(nets)} {model} w={width} l={length}{areas} m={count} {multiplier}={count}\n")
+        # The kit's ngspice MIM model scales its mismatch with mf, its combined models with mult.
+        multipliers = f" mult={count} mf={count}" if "cap_mim" in model else f" mult={count}"
+        merged.append(f"{name} {' '.join(nets)} {model} w={width} l={length}{areas} m={count}{multipliers}\n")
 
     ends = next(index for index, line in enumerate(others) if re.match(r"\s*\.ends", line, re.IGNORECASE))
     return others[:ends] + merged + others[ends:]

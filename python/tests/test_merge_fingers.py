@@ -22,7 +22,7 @@ C0 a b 1.5e-15
 SCHEMATIC = """.subckt pair a b g vss
 XMA b g a vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=2 mult=2 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ two fingers
 XMB a b g vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ one finger
-XC g a sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=2 mf=2 $ two units
+XC g a sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=2 mult=2 mf=2 $ two units
 .ends
 """
 
@@ -48,7 +48,7 @@ def test_units_merge_and_unmatched_dummies_keep_a_name_of_their_own():
     _, devices = merged_devices()
     assert devices["XMB"][2] == "b"
     assert devices["XC"][1:4] == ["g", "a", "sky130_fd_pr__cap_mim_m3_1"]
-    assert "m=2" in devices["XC"] and "mf=2" in devices["XC"] and not any(word.startswith("mult=") for word in devices["XC"])
+    assert {"m=2", "mult=2", "mf=2"} <= set(devices["XC"])
     dummies = [name for name in devices if name.startswith("XD")]
     assert len(dummies) == 1 and devices[dummies[0]][1:3] == ["vss", "vss"]
 
