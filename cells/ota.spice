@@ -6,15 +6,15 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.76
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ copy of XM1
 
 * NMOS FOLDED SOURCES
-XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 200 uA, gm/ID 12, nfet L 0.5 tt, short L keeps Cgg low for alpha
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 270 uA, 27 fingers at the bias replica's 10 uA (263 uA, gm/ID 11.4 at tt in ota_op, extracted); most of the sink is floating-gated for class-AB drive; short L keeps Cgg (0.12 pF) low for alpha
 XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
-XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 100 uA, half of XM3
+XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 3 fingers at 10 uA (26.8 uA at tt in ota_op, extracted); each finger shares a drain with an XM3 finger
 XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
 
 * CASCODES
-XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ 150 uA, gm/ID 12, nfet L 0.5 tt; eight two-finger units
+XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ doubled to 32 fingers for a lower gate-source drop and less Cgs-limited settling; 146 uA, gm/ID 14.8 at tt in ota_op, extracted; 16 two-finger units
 XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ copy of XM7
-XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=30 mult=30 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ 150 uA, gm/ID 12, pfet L 0.5 tt
+XM11 outn vcp topn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=30 mult=30 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ doubled to 30 fingers for a lower gate-source drop and less Cgs-limited settling; 146 uA, gm/ID 14.7 at tt in ota_op, extracted; two fingers on each XM9 finger
 XM12 outp vcp topp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=30 mult=30 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM11
 
 * PMOS TOP SOURCES
@@ -22,10 +22,10 @@ XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.
 XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
-XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ 1.4 pF, alpha 0.92 on XM3 at tt; seven unit cells
-XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ 2 pF, alpha 0.87 on XM9 at tt; ten unit cells
-XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ copy of XCB1
-XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ copy of XCB2
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ 3.26 pF, bottom plate (met3) on inp; alpha 0.94 on XM3 at tt (Cgg 0.12 pF in ota_op, 0.20 pF of extracted wiring); 16 unit cells, eight in each inp quadrant
+XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ 4.49 pF, bottom plate (met3) on inp; alpha 0.93 on XM9 at tt (Cgg 0.28 pF in ota_op, 0.21 pF of extracted wiring); 22 unit cells, eleven in each inp quadrant
+XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ copy of XCB1, bottom plate on inn
+XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ copy of XCB2, bottom plate on inn
 
 * PSEUDO-RESISTORS
 * Bodies sit on the bias line in their own p-well (deep n-well), so the junctions on a floating gate

@@ -101,42 +101,55 @@ ff_hot (note on input noise on the extracted OTA).
 ## Layout
 
 The OTA core is drawn by layout/ota.py, a gdstk script written for this cell, which `make layout` runs
-into build/gds/ota.gds. The GDS is built in CI and never committed. The core is 127.5 um by 144.6 um.
+into build/gds/ota.gds. The script reads every device's w, l and m from cells/ota.spice, so a new
+count redraws the cell, and it stops with the device's name when a count does not fit its
+arrangement (an odd finger count in a two-finger row, for example). The GDS is built in CI and never
+committed. The core is 140.6 um by 192.5 um.
 
 ![Layout of the OTA core](doc/plots/ota_layout.png)
 
-- Five device rows at the top: the PMOS top sources stacked with their cascodes (XM9 to XM12), the NMOS
-  cascodes (XM7, XM8), the NMOS folded sources with the CMFB slices (XM3 to XM6), the input pair (XM1,
-  XM2) in its own n-well on tail, and the tail source (XMT). The input pair is a common-centroid ABBA
-  row of 16 two-finger units a side, and the other rows are interdigitated. Every row ends in a shorted
-  dummy on each side.
+- Five device rows at the top: the PMOS top sources stacked with their cascodes (XM9 to XM12, two
+  cascode fingers on each top-source finger), the NMOS cascodes (XM7, XM8), the NMOS folded sources
+  with the CMFB slices (XM3 to XM6, each slice finger sharing a drain with a floating-gated finger),
+  the input pair (XM1, XM2) in its own n-well on tail, and the tail source (XMT). The input pair and
+  the cascodes are common-centroid ABBA rows, and the others are interdigitated. Every row ends in a
+  dummy whose gate, source and drain are on the row's rail (vss, vdd or tail).
 - Each row has its drain and source buses on met2 on one side and its gate buses on the other. The nets
-  of the n side run on met3 trunks at the left and those of the p side at the right, and the bias and
-  supply lines on trunks of their own.
-- Below the rows, the pseudo-resistors and power-up switches sit in two p-wells (on vbn and on vbp) on
-  one deep n-well with its n-well ring on vdd, inside a p-tap guard ring on vss.
-- At the bottom, the four floating capacitors are 34 unit MIM cells of 9.95 um in an interior of four
-  rows by nine, ordered inp, inn, inn, inp from the top so that both halves share one centroid, with a
-  ring of 30 dummy units and two interior spares on vss. The top plates leave on met5 and the bottom
-  plates on met2.
+  of the n side run on met3 trunks at the left and those of the p side at the right. Every port trunk
+  runs up to the top edge of the cell, where it is labelled.
+- The pseudo-resistors and power-up switches sit in two p-wells (on vbn and on vbp) on one deep n-well
+  with its n-well ring on vdd, inside a p-tap guard ring on vss, at the left edge above the capacitor
+  array. The floating-gate drains leave at the top of this block. vbn, vbp, vprn, vprp and pug leave
+  at its bottom onto met2 rails, which end and are labelled at the cell's left edge, so no port route
+  crosses floating-gate metal.
+- The four floating capacitors are 76 unit MIM cells of 9.95 um in four quadrants of four rows by five
+  about one centre. The inp quadrants sit upper left and lower right, the inn quadrants upper right and
+  lower left, and the right half is the mirror image of the left half with the inputs exchanged. Each Cb
+  therefore has its centroid at the array's centre, and both inputs see the same neighbours and
+  channels. A ring of 40 dummy units on vss closes the array, and the spare unit of each quadrant sits
+  at its outer corner as part of the ring. The bottom plates (met3) are on inp and inn and cross once
+  at the centre, the top plates run on met4 lines to met5 risers.
 
 `signoff run signoff/ota.toml` checks the layout: zero errors in Magic's full rules and in the kit's
 KLayout deck, an LVS match in netgen, and capacitance-only extraction, on which it judges ota_gain. Its
-fault leaves off the drain strap of one input-pair unit and must fail LVS. Magic's netlist lists each
-finger as an instance, which doubled the run time of the whole-filter benches, so `make extract` merges
-the parallel fingers and unit capacitors into one instance each, named after the schematic device, and
-keeps every extracted capacitor (layout/merge_fingers.py). Both configurations simulate that netlist.
+fault types the inn half's drain of the input pair as foldn and must fail LVS. Magic's netlist lists
+each finger as an instance, so `make extract` merges the parallel fingers and unit capacitors into one
+instance each, named after the schematic device, and keeps every extracted capacitor
+(layout/merge_fingers.py). Both configurations simulate that netlist. A merged MIM carries both mult
+and mf, because the kit's combined models scale the MIM's mismatch with mult and its ngspice models
+with mf.
 
-Extracted wiring on the sensitive nets, from `signoff extract signoff/ota.toml ota` (Magic, C only):
+Extracted wiring on the sensitive nets, from `signoff extract signoff/ota.toml ota` (Magic, C only, the
+layout drawn for the settling sizes):
 
 | Net | Wiring, all nets | Largest couplings |
 |---|---|---|
-| gn_outn, gn_outp | 100.2 fF, 102.1 fF | own input 41.2 fF and 44.4 fF (the top plate line over its bottom plate), vss 22.0 fF and 20.1 fF, the other floating gate of the side 20.1 fF and 21.9 fF |
-| gp_outn, gp_outp | 110.3 fF, 109.9 fF | own input 43.7 fF and 44.5 fF, vss 19.2 fF and 16.6 fF, vcp 7.1 fF and 6.8 fF |
-| inp, inn | 180.0 fF, 170.5 fF | vss 62.7 fF and 45.8 fF (mostly the Cb bottom plates), inp to inn 13.1 fF |
+| inp, inn | 337.7 fF, 342.6 fF (1.4% apart) | vss 85.5 fF and 86.4 fF (1.0% apart, mostly the Cb bottom plates), inp to inn 9.3 fF |
+| gn_outn, gn_outp | 202.0 fF, 208.4 fF | own input 105.1 fF and 108.3 fF (the top plate lines over their bottom plates), vss 35.2 fF and 36.4 fF, the other floating gate of the side 26.0 fF and 27.4 fF |
+| gp_outn, gp_outp | 207.0 fF, 207.8 fF | own input 109.2 fF and 109.6 fF, vss 31.6 fF and 31.7 fF, vcp 10.7 fF and 8.2 fF |
 
-Magic counts about 41 fF from each top plate line on met4 to its own bottom plate, because its rules do
-not treat capm as a shield, so the extracted Cb is about 3% larger than its unit cells.
+Magic counts the coupling from each top plate line on met4 to its own bottom plate, because its rules
+do not treat capm as a shield, so the extracted Cb is about 3% larger than its unit cells.
 
 ## Plots
 

@@ -9,3 +9,6 @@ In the first assembly of layout/ota.py, the gate buses of the NMOS source row ra
 The control bus now runs between the two floating-gate buses (gn_outn, cmc, gn_outp and gp_outn, vcp, gp_outp), which gives 6.40 fF and 6.27 fF. The cascode row runs ABBA ABBA BAAB BAAB, which keeps the centroids equal and puts one dummy on foldn and one on foldp.
 
 The remaining differences on the floating gates are about 1 fF to 2 fF of some 100 fF of wiring each, beside 1.4 pF and 2 pF of coupling capacitance. Magic also counts about 41 fF from each top plate line on met4 to its own bottom plate, because its rules do not take capm as a shield, so the extracted Cb is about 3% larger than the unit cells alone.
+
+The drawing for the settling sizes puts every dummy on its row's rail in a diffusion of its own, so the
+row's end nets carry no dummy and the cascode row runs in plain ABBA blocks.
