@@ -36,3 +36,6 @@ alone, so the wiring is that of the 27 and 3 drawing (dc_gain_db):
 A slice of 6 fingers clears all eight samples in both ranges, at the cost of three floating-gated
 fingers in the sink, which the settling rows must then confirm. The counts in cells/ota.spice stay at
 27 and 3 until that choice is made, and the layout redraws from whatever counts the netlist holds.
+
+The slice does not set the offset spread. The worst offset sample at tt in H (sample 8 of 12, -10.70 mV
+as drawn) reads -11.34 mV with 24 and 6 in the same way.

@@ -46,3 +46,8 @@ From `signoff extract signoff/ota.toml ota` of the redrawn layout (76 unit cells
 
 The centroids are read from the script's placement, in which each input's two quadrants are point
 reflections of each other.
+
+`signoff sim signoff/biquad.toml offset --corner tt --samples 12 --at range_l=0` on the redrawn
+extraction, which also carries the settling sizes, gave a 3 sigma band of -13.8 mV to 10.0 mV (mean
+-1.90 mV, sigma 3.96 mV, samples from -10.70 mV to 4.64 mV). The results table had -14.0 mV to
+15.3 mV on the first drawing, so the stretch row of ±10 mV is still missed on its low side.
