@@ -37,7 +37,7 @@ build/ctrl/biquad_ctrl.spice: build/ctrl/biquad_ctrl.json rtl/gates_xspice.py
 # The OTA core is drawn by its script; the GDS is never committed.
 layout: build/gds/ota.gds
 
-build/gds/ota.gds: layout/ota.py
+build/gds/ota.gds: layout/ota.py cells/ota.spice
 	mkdir -p build/gds
 	$(PYTHON) layout/ota.py $@
 

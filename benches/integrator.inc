@@ -59,8 +59,8 @@ Xcmfb vdd vss outp outn cmc vcm vcmfb0 p2g p2db p1g p1db puq pub cmfb
 * STEP BRANCH
 * 12 units that sample one end of the signal range in phase 1 and take the other end in
 * phase 2, so the output steps by 0.8 V in one phase with a feedback factor near 0.6.
-XCSP otasp sigsp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=12
-XCSN otasn sigsn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=12
+XCSP otasp sigsp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=12 mult=12 mf=12
+XCSN otasn sigsn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=12 mult=12 mf=12
 XTSP1 sigsp lowp p1g p1db vdd vss tgate wn=54 wp=108
 XTSN1 sigsn lown p1g p1db vdd vss tgate wn=54 wp=108
 XTSP2 sigsp highp p2g p2db vdd vss tgate wn=54 wp=108

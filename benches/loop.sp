@@ -37,12 +37,12 @@ Izc 0 jc dc 0 ac 0
 
 * INTEGRATING PHASE NETWORK
 * OTA 2 in phase 2: C3 from v1, C4 and CB from the output, C2 sampling the output against vcmi.
-XC3P v1p sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XC3N v1n sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XCFP bp sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23
-XCFN bn sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23
-XC2P bp vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
-XC2N bn vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
+XC3P v1p sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 mult=7 mf=7
+XC3N v1n sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 mult=7 mf=7
+XCFP bp sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23 mult=23 mf=23
+XCFN bn sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23 mult=23 mf=23
+XC2P bp vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5 mf=5
+XC2N bn vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5 mf=5
 Cloadp bp vss 1p
 Cloadn bn vss 1p
 

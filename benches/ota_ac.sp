@@ -25,12 +25,12 @@ Xcmfb vdd vss outp outn cmc vcm vcmfb0 p1 p1b p2 p2b pu pub cmfb
 
 * INTEGRATING PHASE NETWORK
 * OTA 2 in phase 2: C3 from v1, C4 and CB from the output, C2 sampling the output against vcmi.
-XC3P v1p sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XC3N v1n sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
-XCFP outp sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23
-XCFN outn sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23
-XC2P outp vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
-XC2N outn vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5
+XC3P v1p sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 mult=7 mf=7
+XC3N v1n sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7 mult=7 mf=7
+XCFP outp sumn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23 mult=23 mf=23
+XCFN outn sump sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=23 mult=23 mf=23
+XC2P outp vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5 mf=5
+XC2N outn vcmi sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5 mf=5
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 

@@ -6,10 +6,10 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.76
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ copy of XM1
 
 * NMOS FOLDED SOURCES
-XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 270 uA, 27 fingers at the bias replica's 10 uA (263 uA, gm/ID 11.4 at tt in ota_op, extracted); most of the sink is floating-gated for class-AB drive; short L keeps Cgg (0.12 pF) low for alpha
-XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=27 mult=27 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
-XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 3 fingers at 10 uA (26.8 uA at tt in ota_op, extracted); each finger shares a drain with an XM3 finger
-XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=3 mult=3 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=22 mult=22 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 220 uA, 22 fingers at the bias replica's 10 uA; floating-gated for class-AB drive; short L keeps Cgg low for alpha
+XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=22 mult=22 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
+XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=8 mult=8 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 80 uA; fewer fingers leave cmc out of range in mismatch samples in L (note on the settling margin)
+XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=8 mult=8 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
 
 * CASCODES
 XM7 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=32 mult=32 ad=0.45 as=0.45 pd=3.68 ps=3.68 $ doubled to 32 fingers for a lower gate-source drop and less Cgs-limited settling; 146 uA, gm/ID 14.8 at tt in ota_op, extracted; 16 two-finger units

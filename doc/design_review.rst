@@ -402,8 +402,9 @@ The OTA core is drawn by layout/ota.py and judged by `signoff run signoff/ota.to
 full rules and the kit's KLayout deck, LVS in netgen, capacitance-only extraction and ota_gain on the
 extracted netlist. Every row of signoff/biquad.toml whose bench holds an OTA runs on the same extracted
 netlist with its parallel fingers merged (note on the run time of the extracted OTA). The layout fault
-(tests/faults/open_pair_drain.patch) leaves off the drain strap of one input-pair unit and is caught by
-LVS.
+(tests/faults/pair_drain_name.patch) types the inn drain of the input pair as foldn, a copy-and-paste slip
+in the script's row list, and is caught by LVS. Its earlier form left off one drain strap through a branch
+added to the script.
 
 .. list-table::
    :header-rows: 1

@@ -43,4 +43,8 @@ A run with XM9 and XM10 at 20 fingers in place of 15 settled in 16.42 ns, but th
 
 ## What remains
 
-Sizing alone leaves 0.54 ns above the target at ss_hot. The route the plan keeps for this is a bias core whose resistor is a switched MIM unit clocked from the phases, so that gm tracks fs·C and both passive corners leave the time constant. It is not built. The settle figures above are the ones before the redrawn OTA; its own extraction is in the README's Layout section.
+Sizing alone leaves 0.54 ns above the target at ss_hot. The route the plan keeps for this is a bias core whose resistor is a switched MIM unit clocked from the phases, so that gm tracks fs·C and both passive corners leave the time constant. It is not built.
+
+## On the redrawn OTA
+
+The OTA was redrawn for these counts (README, Layout). With XM3 at 22 and XM5 at 8 on its extraction, `signoff sim signoff/biquad.toml settle --corner ss_hot,tt,ss_cold,ff_hot -j 2` gave 18.70 ns at ss_hot (tau 2.15 ns, 3.87 ns outside), 13.94 ns at tt, 17.26 ns at ss_cold and 10.91 ns at ff_hot in range H, and 43.8 ns at worst in L. The drawn Cb arrays and their wiring cost 0.16 ns against run g, which carried 109 fF per input as their estimate. `signoff sim signoff/biquad.toml ota_ac --corner tt --samples 8 --at range_l=0,1` on the same extraction gave 73.2 dB to 75.6 dB over the 16 samples. The drawing with XM3 at 27 and XM5 at 3 had read 17.90 ns at ss_hot, with 4 of 16 samples under 55 dB at tt (note on the CMFB slice).
