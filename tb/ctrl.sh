@@ -25,13 +25,15 @@ iverilog -g2012 -o "$work/ctrl_reset.vvp" tb/biquad_ctrl_reset_tb.sv rtl/biquad_
 vvp -n "$work/ctrl_bench.vvp" > "$work/ctrl_bench.log"
 vvp -n "$work/ctrl_reset.vvp" > "$work/ctrl_reset.log"
 
-# RESET TEST ON THE GATES
-# The whole-filter benches simulate the Yosys mapping of the RTL, so the same test runs on it.
+# BENCH AND RESET TEST ON THE GATES
+# The whole-filter benches simulate the Yosys mapping of the RTL, so both tests run on it too.
 yosys -q -p "read_json build/ctrl/biquad_ctrl.json; write_verilog -noattr $work/biquad_ctrl_gates.v"
+iverilog -g2012 -o "$work/ctrl_bench_gates.vvp" tb/biquad_ctrl_tb.sv "$work/biquad_ctrl_gates.v"
 iverilog -g2012 -o "$work/ctrl_reset_gates.vvp" tb/biquad_ctrl_reset_tb.sv "$work/biquad_ctrl_gates.v"
+vvp -n "$work/ctrl_bench_gates.vvp" > "$work/ctrl_bench_gates.log"
 vvp -n "$work/ctrl_reset_gates.vvp" > "$work/ctrl_reset_gates.log"
 
-failures=$(figure failures "$work/ctrl_bench.log")
+failures=$(( $(figure failures "$work/ctrl_bench.log") + $(figure failures "$work/ctrl_bench_gates.log") ))
 unknown=$(( $(figure unknown_outputs "$work/ctrl_reset.log") + $(figure unknown_outputs "$work/ctrl_reset_gates.log") ))
 
 # GATES AND OUTPUT BUFFERS IN NGSPICE
