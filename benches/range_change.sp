@@ -56,7 +56,7 @@ Vrst rst_drive 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 Vrngin rng_in_drive 0 pwl(0 {range_l*vdd} {change} {range_l*vdd} {change + edge} {(1 - range_l)*vdd})
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu pug rng biquad_ctrl
+Xctrl vdd 0 p1 rst_n rng_in pu pug rng controller
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu pug rng biquad

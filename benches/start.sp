@@ -14,13 +14,13 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * REFERENCE MODE
 * mode is 0 in the reference operating point and 1 through the transient. The controller sits in its
-* reset there, with pug high and rng at L, so pug and rng come from the bench instead and put the bias
-* on its running lines in the deck's range. pu stays with the controller, which keeps a closed switch on
-* every capacitor plate.
+* reset there, with pug high and rng at L, so two kit gates ahead of its output drivers hold pug low
+* and pass rng_in instead, which puts the bias on its running lines in the deck's range. pu stays with
+* the controller, which keeps a closed switch on every capacitor plate.
 Vmode mode 0 dc 0 pwl(0 1 1 1)
 
 * SOURCES THAT FOLLOW THE SUPPLY
-* The phases, vcm, pu, pug and rng scale with v(vdd), so nothing drives a pin above the rail.
+* The phases and vcm scale with v(vdd), so nothing drives a pin above the rail.
 Bp1 p1_scaled 0 V = v(p1)*v(vdd)/{vdd}
 Bp1d p1d_scaled 0 V = v(p1d)*v(vdd)/{vdd}
 Bp2 p2_scaled 0 V = v(p2)*v(vdd)/{vdd}
@@ -37,19 +37,17 @@ Rinn vcm_drive inn 500
 * CONTROLLER
 * The logic switches at half of its own ramping supply. The bridges switch at half of the final
 * supply, so they read the phases and rst_n before scaling, which gives the same edges. A bridge on
-* a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V.
+* a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V. The
+* output drivers and the mode gates run on the ramping supply, so pu, pug and rng follow it.
 .include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
-Bpu pu_drive 0 V = v(pu_logic)*v(vdd)/{vdd}
-Bpug pug_drive 0 V = v(mode) > 0.5 ? v(pug_logic)*v(vdd)/{vdd} : 0
-Brng rng_drive 0 V = v(mode) > 0.5 ? v(rng_logic)*v(vdd)/{vdd} : v(rng_in_drive)
-Rpu pu_drive pu 100
-Rpug pug_drive pug 100
-Rrng rng_drive rng 100
+Xlogic p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
+Xpugmode pug_logic mode 0 0 vdd vdd pug_run sky130_fd_sc_hd__and2_1
+Xrngmode rng_in rng_logic mode 0 0 vdd vdd rng_run sky130_fd_sc_hd__mux2_1
+Xdrivers vdd 0 pu_logic pug_run rng_run pu pug rng controller_drivers
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu pug rng biquad

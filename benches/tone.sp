@@ -24,7 +24,7 @@ Vrst rst_drive 0 pwl(0 0 112.4n 0 112.6n {vdd})
 Vrngin rng_in_drive 0 0
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu pug rng biquad_ctrl
+Xctrl vdd 0 p1 rst_n rng_in pu pug rng controller
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1 p1d p2 p2d pu pug rng biquad

@@ -37,23 +37,24 @@ failures=$(( $(figure failures "$work/ctrl_bench.log") + $(figure failures "$wor
 unknown=$(( $(figure unknown_outputs "$work/ctrl_reset.log") + $(figure unknown_outputs "$work/ctrl_reset_gates.log") ))
 
 # GATES AND OUTPUT BUFFERS IN NGSPICE
-# The mapped gates drive the IP's own output buffers through one reset in L, a change to H, and a
-# second reset in the middle of that change count with rng_in at H. Clock edges fall at 105 ns plus
-# multiples of 200 ns, so every sample on the 10 ns grid lies 5 ns clear of an edge. A buffered
-# output more than 10% of the supply from its expected rail is a failure, and one between 10% and
-# 90% (where XSPICE puts an unknown state) is also an unknown output. Note that an XSPICE flop
-# starts at 0 rather than unknown, so a flop without reset shows here only as a failure.
+# The filter benches' controller, the mapped gates with their kit output drivers, drives the IP's
+# input buffers through one reset in L, a change to H, and a second reset in the middle of that
+# change count with rng_in at H. Clock edges fall at 105 ns plus multiples of 200 ns, so every
+# sample on the 10 ns grid lies 5 ns clear of an edge. A buffered output more than 10% of the supply
+# from its expected rail is a failure, and one between 10% and 90% (where XSPICE puts an unknown
+# state) is also an unknown output. Note that an XSPICE flop starts at 0 rather than unknown, so a
+# flop without reset shows here only as a failure.
 if [ -n "$netlist" ]; then
     cat > "$work/ctrl_gates.sp" <<DECK
 Controller gates and their output buffers through two resets
 .include $header
 .include $netlist
-.include $PWD/build/ctrl/biquad_ctrl.spice
+.include $PWD/benches/ctrl_gates.inc
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 105n 200p 200p 99.8n 200n)
 Vrst rst_n 0 pwl(0 0 1.01u 0 1.0102u {vdd} 6.01u {vdd} 6.0102u 0 6.51u 0 6.5102u {vdd})
 Vrng rng_in 0 pwl(0 {vdd} 3.01u {vdd} 3.0102u 0)
-Xctrl clk rst_n rng_in pu pug rng biquad_ctrl
+Xctrl vdd 0 clk rst_n rng_in pu pug rng controller
 Xbufpu vdd 0 pu puq puqb clkbuf drive=6
 Xbufpug vdd 0 pug pugq pugqb clkbuf drive=6
 Xbufrng vdd 0 rng rngq rngqb clkbuf drive=6
