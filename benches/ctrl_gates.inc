@@ -2,9 +2,9 @@
 * biquad_ctrl mapped by Yosys to generic gates and typed out as XSPICE digital models (make gates).
 * Unlike d_cosim, these gates back up with ngspice on a rejected step, so each deck can keep trtol
 * at its default with set xtrtol=7. Bridges and gates switch with explicit delays, because XSPICE
-* defaults to 1 ns.
+* defaults to 1 ns. The same file holds a copy of the kit's buf_2 netlist, because the model bench
+* (model/blocks.py) resolves every include under the project's root.
 .include build/ctrl/biquad_ctrl.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * OUTPUT DRIVERS
 * The bridges drive only the kit's standard cells, which run on the filter's supply, so every IP pin

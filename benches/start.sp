@@ -14,7 +14,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * REFERENCE MODE
 * mode is 0 in the reference operating point and 1 through the transient. The controller sits in its
-* reset there, with pug high and rng at L, so two kit gates ahead of its output drivers hold pug low
+* reset there, with pug high and rng at L, so digital gates ahead of its output drivers hold pug low
 * and pass rng_in instead, which puts the bias on its running lines in the deck's range. pu stays with
 * the controller, which keeps a closed switch on every capacitor plate.
 Vmode mode 0 dc 0 pwl(0 1 1 1)
@@ -38,16 +38,29 @@ Rinn vcm_drive inn 500
 * The logic switches at half of its own ramping supply. The bridges switch at half of the final
 * supply, so they read the phases and rst_n before scaling, which gives the same edges. A bridge on
 * a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V. The
-* output drivers and the mode gates run on the ramping supply, so pu, pug and rng follow it.
+* output drivers run on the ramping supply, so pu, pug and rng follow it.
 .include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
 Xlogic p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
-Xpugmode pug_logic mode 0 0 vdd vdd pug_run sky130_fd_sc_hd__and2_1
-Xrngmode rng_in rng_logic mode 0 0 vdd vdd rng_run sky130_fd_sc_hd__mux2_1
 Xdrivers vdd 0 pu_logic pug_run rng_run pu pug rng controller_drivers
+
+* The mode gates are XSPICE gates. With the kit's and2 and mux2 in their place, gmin and source
+* stepping failed at ss_cold and the operating point fell back to the ramp's 0 V.
+Amodein [mode pug_logic rng_logic rng_in] [mode_d pug_d rng_d rng_in_d] mode_in
+Amodenot mode_d reference_d mode_not
+Apugrun [mode_d pug_d] pug_run_d mode_and
+Arngrun [mode_d rng_d] rng_run_d mode_and
+Arngref [reference_d rng_in_d] rng_ref_d mode_and
+Arngsel [rng_run_d rng_ref_d] rng_sel_d mode_or
+Amodeout [pug_run_d rng_sel_d] [pug_run rng_run] mode_out
+.model mode_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model mode_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
+.model mode_not d_inverter rise_delay=10p fall_delay=10p
+.model mode_and d_and rise_delay=10p fall_delay=10p
+.model mode_or d_or rise_delay=10p fall_delay=10p
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu pug rng biquad

@@ -1,7 +1,9 @@
-"""Type a Yosys JSON netlist of generic gates out as an ngspice subcircuit of XSPICE digital models."""
+"""Type a Yosys JSON netlist of generic gates out as an ngspice subcircuit of XSPICE digital models,
+followed by the kit standard cells that drive its outputs in the benches."""
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -37,6 +39,8 @@ MODELS = """\
 .model {top}_d_pulldown d_pulldown
 """
 
+KIT_NETLIST = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
 
 def node_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
@@ -53,12 +57,30 @@ def port_bits(module, direction):
     return bits
 
 
+def kit_cells(names):
+    """The kit's transistor netlists of the named standard cells."""
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("gates_xspice: PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_NETLIST
+    text = path.read_text()
+    cells = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b[^\n]*", text,
+                          re.MULTILINE | re.DOTALL)
+        if not match:
+            sys.exit(f"gates_xspice: {name} is not in {path}")
+        cells.append(match.group(0))
+    return cells
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="Yosys JSON netlist")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", required=True)
     parser.add_argument("--reset", required=True, help="active-low asynchronous reset port")
+    parser.add_argument("--cells", nargs="*", default=["sky130_fd_sc_hd__buf_2"],
+                        help="kit standard cells to copy in after the subcircuit, for the benches' output drivers")
     args = parser.parse_args()
 
     module = json.loads(Path(args.netlist).read_text())["modules"][args.top]
@@ -111,6 +133,9 @@ def main():
     if re.search(r"\blow\b", text):
         body.append(f"Alow low {args.top}_d_pulldown")
     body += [text, MODELS.format(top=args.top).rstrip(), ".ends", ""]
+
+    # KIT CELLS
+    body += [cell + "\n" for cell in kit_cells(args.cells)]
     Path(args.output).write_text("\n".join(body))
 
 
