@@ -14,13 +14,13 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * REFERENCE MODE
 * mode is 0 in the reference operating point and 1 through the transient. The controller sits in its
-* reset there, with pug high and rng at L, so pug and rng come from the bench instead and put the bias
-* on its running lines in the deck's range. pu stays with the controller, which keeps a closed switch on
-* every capacitor plate.
+* reset there, with pug high and rng at L, so digital gates ahead of its output drivers hold pug low
+* and pass rng_in instead, which puts the bias on its running lines in the deck's range. pu stays with
+* the controller, which keeps a closed switch on every capacitor plate.
 Vmode mode 0 dc 0 pwl(0 1 1 1)
 
 * SOURCES THAT FOLLOW THE SUPPLY
-* The phases, vcm, pu, pug and rng scale with v(vdd), so nothing drives a pin above the rail.
+* The phases and vcm scale with v(vdd), so nothing drives a pin above the rail.
 Bp1 p1_scaled 0 V = v(p1)*v(vdd)/{vdd}
 Bp1d p1d_scaled 0 V = v(p1d)*v(vdd)/{vdd}
 Bp2 p2_scaled 0 V = v(p2)*v(vdd)/{vdd}
@@ -37,19 +37,30 @@ Rinn vcm_drive inn 500
 * CONTROLLER
 * The logic switches at half of its own ramping supply. The bridges switch at half of the final
 * supply, so they read the phases and rst_n before scaling, which gives the same edges. A bridge on
-* a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V.
+* a scaled phase would sit at its threshold on every pulse top while the ramp passes 0.9 V. The
+* output drivers run on the ramping supply, so pu, pug and rng follow it.
 .include benches/ctrl_gates.inc
 Vrst rst_drive 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 Vrngin rng_in_drive 0 {range_l*vdd}
 Rrst rst_drive rst_n 100
 Rrngin rng_in_drive rng_in 100
-Xctrl p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
-Bpu pu_drive 0 V = v(pu_logic)*v(vdd)/{vdd}
-Bpug pug_drive 0 V = v(mode) > 0.5 ? v(pug_logic)*v(vdd)/{vdd} : 0
-Brng rng_drive 0 V = v(mode) > 0.5 ? v(rng_logic)*v(vdd)/{vdd} : v(rng_in_drive)
-Rpu pu_drive pu 100
-Rpug pug_drive pug 100
-Rrng rng_drive rng 100
+Xlogic p1 rst_n rng_in pu_logic pug_logic rng_logic biquad_ctrl
+Xdrivers vdd 0 pu_logic pug_run rng_run pu pug rng controller_drivers
+
+* The mode gates are XSPICE gates. With the kit's and2 and mux2 in their place, gmin and source
+* stepping failed at ss_cold and the operating point fell back to the ramp's 0 V.
+Amodein [mode pug_logic rng_logic rng_in] [mode_d pug_d rng_d rng_in_d] mode_in
+Amodenot mode_d reference_d mode_not
+Apugrun [mode_d pug_d] pug_run_d mode_and
+Arngrun [mode_d rng_d] rng_run_d mode_and
+Arngref [reference_d rng_in_d] rng_ref_d mode_and
+Arngsel [rng_run_d rng_ref_d] rng_sel_d mode_or
+Amodeout [pug_run_d rng_sel_d] [pug_run rng_run] mode_out
+.model mode_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model mode_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
+.model mode_not d_inverter rise_delay=10p fall_delay=10p
+.model mode_and d_and rise_delay=10p fall_delay=10p
+.model mode_or d_or rise_delay=10p fall_delay=10p
 
 * FILTER AND LOAD
 Xdut vdd 0 inp inn outp outn vcm p1s p1ds p2s p2ds pu pug rng biquad
