@@ -6,12 +6,17 @@ Bias start-up through a 10 us supply ramp, range from range_l
 * SUPPLY RAMP
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-* PINS THAT FOLLOW THE SUPPLY
-* pug stays high through the ramp and falls about 1 us after it, as the controller gives it.
-Brng rng_drive 0 V = {range_l}*v(vdd)
-Bpug pug_drive 0 V = time < {release} ? v(vdd) : 0
-Rrng rng_drive rng 100
-Rpug pug_drive pug 100
+* RANGE AND GATE RELEASE
+* pug stays high through the ramp and falls about 1 us after it, as the controller gives it. Both
+* levels pass the kit's buf_2 and the filter's own clkbuf on the ramping supply, as they do in the
+* filter, so the bias pins see real drivers.
+.include benches/ctrl_gates.inc
+Vpug pug_logic 0 pwl(0 {vdd} {release} {vdd} {release + 0.2n} 0)
+Vrng rng_logic 0 {range_l*vdd}
+Vpu pu_logic 0 0
+Xdrivers vdd 0 pu_logic pug_logic rng_logic pu pug_out rng_out controller_drivers
+Xbufpug vdd 0 pug_out pug pugb clkbuf drive=6
+Xbufrng vdd 0 rng_out rng rngb clkbuf drive=6
 
 * BIAS
 Xbias vdd 0 rng pug vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
