@@ -10,6 +10,6 @@ The bench scales the phases with the ramping supply, so no pin is driven above t
 
 ## Fix
 
-The logic switches at half of its own supply, and a phase scaled by v(vdd)/vdd crosses half of v(vdd) exactly when the unscaled phase crosses half of vdd. The bridges therefore read the unscaled p1, rst_n and rng_in, which gives the same edges without a pulse top at the threshold. The controller's outputs are scaled with the supply in the same way before they reach pu and rng through 100 ohm, so they no longer sit at 1.8 V above a ramping rail either.
+The logic switches at half of its own supply, and a phase scaled by v(vdd)/vdd crosses half of v(vdd) exactly when the unscaled phase crosses half of vdd. The bridges therefore read the unscaled p1, rst_n and rng_in, which gives the same edges without a pulse top at the threshold. The controller's outputs were at first scaled with the supply in the same way before they reached pu and rng through 100 ohm. They now pass the kit's buf_2 cells on the filter's ramping supply (benches/ctrl_gates.inc), so real devices set their levels, and the start bench gates its reference mode with XSPICE gates in front of those cells.
 
 At tt in range H the bench prints the same figures as before the change (cm_error_mv 13.6, gate_error_mv 6.6), and ss_hot in range H now runs to the end. The review figures for every corner are in the design review table.
