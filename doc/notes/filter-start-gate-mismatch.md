@@ -68,3 +68,15 @@ Not run with any attempt: range_change, the ss_hot and ff_hot corners, and the o
 ## What is left
 
 The gate row under mismatch is within reach of a drive that leaves before the gates are released. What stops attempt 1 is the common-mode row in sample 3, already at 48.6 mV as built, and the reference operating point of sample 8. The summing-node common mode that is still settling at the read adds up to 2.4 mV in the probe copies, with or without mismatch. Only a later read or a faster settling of that common mode would remove it, and neither was tried.
+
+## With the redrawn OTA, the difference hold and the kit's output buffers
+
+`signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 -j 3` (the start half of `make mismatch`), with the OTA redrawn at the settling counts, the summing nodes and outputs joined while pug is high, and the controller's outputs through the kit's buf_2 cells:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| gate_error_mv | 2.55 | 6.77 | none | 7.26 | 4.72 | 7.45 | 11.66 | 8.32 |
+| cm_error_mv | 30.4 | 29.3 | none | 29.1 | 22.9 | 21.6 | 31.1 | 18.5 |
+| cm_mean_error_mv | 11.0 | 10.2 | none | 16.2 | 4.3 | 11.1 | 12.1 | 8.7 |
+
+Sample 7 is over the 10 mV of startup_gates. Sample 3 prints no figure, because the operating point of the reference mode put its bias on the zero-current state (reference_nr_v -7.0e-6 V), which the bench reads as a failed start. The filter's own bias in that sample started at the ramp as in the others (inside_since 6.9 us). The common-mode error stays under 50 mV in every sample that prints.
