@@ -79,4 +79,4 @@ The gate row under mismatch is within reach of a drive that leaves before the ga
 | cm_error_mv | 30.4 | 29.3 | none | 29.1 | 22.9 | 21.6 | 31.1 | 18.5 |
 | cm_mean_error_mv | 11.0 | 10.2 | none | 16.2 | 4.3 | 11.1 | 12.1 | 8.7 |
 
-Sample 7 is over the 10 mV of startup_gates. Sample 3 prints no figure, because the operating point of the reference mode put its bias on the zero-current state (reference_nr_v -7.0e-6 V), which the bench reads as a failed start. The filter's own bias in that sample started at the ramp as in the others (inside_since 6.9 us). The common-mode error stays under 50 mV in every sample that prints.
+Sample 7 is over the 10 mV of startup_gates. Sample 3 prints no figure, because the operating point of the reference mode put its bias on the zero-current state (reference_nr_v -7.0e-6 V), which the bench reads as a failed start. Whether the filter's own bias started in that sample was not read, because every start figure is measured against that reference. The common-mode error stays under 50 mV in every sample that prints.
