@@ -474,9 +474,12 @@ none of which changed the RTL:
   glitch may resolve either way, and both end with rng at rng_in after a full change count.
 
 flow/run.sh takes the controller through the stock OpenROAD flow on sky130hd (43 cells, 11 flops) and
-times the routed block with OpenRCX parasitics, one Liberty corner at a time, with the SDC's 5% derates:
-setup slack 37.44 ns and hold slack 0.68 ns at ss_n40C_1v60, 39.13 ns and 0.19 ns at ff_n40C_1v95, and
-no routing violation (`signoff sim signoff/biquad.toml flow`). At 1.60 V these cells are slower at -40 C
+times the routed block one Liberty corner at a time, with the SDC's 5% derates. Each corner's OpenRCX
+extraction is written as SPEF and read back before timing, and the bench fails if any loaded driver is
+left without parasitics: setup slack 37.31 ns and hold slack 0.70 ns at ss_n40C_1v60, 39.10 ns and
+0.20 ns at ff_n40C_1v95, 0 unannotated drivers, and no routing violation (`signoff sim
+signoff/biquad.toml flow`). Without the SPEF read back, OpenSTA had reported 59 unannotated drivers and
+timed the block with no wire load (37.44 ns and 0.68 ns, 39.13 ns and 0.19 ns). At 1.60 V these cells are slower at -40 C
 than at 100 C, so the cold view is the slow corner. The kit has no Liberty at 1.98 V, so fast-corner hold
 is judged at 1.95 V, and the slow view's 1.60 V lies just below the 1.62 V of the specification.
 

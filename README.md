@@ -23,7 +23,7 @@ charge-domain model in Python, whose parameters come from block simulations at e
                   └──────────────── C2 (delayed, non-inverting) ─────────────────┘
   p1 p1d p2 p2d ──► [ clkbuf x4 ] ──► phases and complements to every switch
   p1d p2d ──► [ clkboost x2 ] ──► boosted nfet gates of every mid-rail switch (p1g, p2g)
-  clk rst_n rng_in ──► [ biquad_ctrl ] ──► pu, pug, rng ──► [ clkbuf x3 ]
+  clk rst_n rng_in ──► [ biquad_ctrl, buf_2 x3 ] ──► pu, pug, rng ──► [ clkbuf x3 ]
   rng, pug ──► [ bias ] ──► vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi ──► both OTAs and CMFBs
   vcm (0.9 V) ──► CMFBs, signal-side resets, outputs during pu
 ```
