@@ -1,23 +1,17 @@
-Input-referred noise of the biquad from .noise and kT/C, range from range_l
+Noise of each OTA in the networks of its integrating and holding half periods, range from range_l
 .include cells/caparrays.spice
 
 .param range_l = 0
 .param fs = {range_l > 0.5 ? 5e6 : 20e6}
 .csparam fs = {fs}
 
-* ESTIMATE
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-* estimate from .noise on the schematic. Each OTA sits in its integrating-phase network with its CMFB
-* held in one phase, and the differential summing-node density stands for the OTA's input noise as
-* the closed loop shapes it. Its integral from 1 kHz to 10 GHz is what each sample captures, taken
-* as folded white over 0 to fs/2, and its in-band share is kept. The density integrated over the band
-* is added for flicker, which does not fold, so the in-band white part is counted twice. Noise below
-* 1 kHz is left out of both, because sampling does not move it into the band.
-* Each OTA is referred to the input by (C1 + C2 + Cp)/C1 or (C3 + C4 + Cp)/C3, with Cp measured on
-* a third OTA, and v1 reaches the input with a gain of 1 in band (C3 = C4). The pseudo-resistors are
-* printed as their own term and taken out of the OTA terms. kT/C is 2kT/C per sampling capacitor and
-* half, with the unit capacitor measured at the corner. OTA 1's noise at v1 while it holds, which
-* C3 samples, is not included.
+* NETWORKS
+* ngspice has no periodic noise analysis, so each OTA is placed in the two networks that it sees in
+* a clock period, with the switches closed as in that half period, and .noise gives the density of
+* the node that the end of the half period samples. Integrating, that is the summing node, whose
+* value the top plates take away when they open. Holding, it is the output, which the next branch
+* samples. The spectra go to raw files for the estimate, which folds and refers them.
+* Every network has its own bias, so no OTA loads another's lines.
 
 * SOURCES
 Vdd vdd 0 {vdd}
@@ -31,61 +25,108 @@ Vpub pub 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
 
-* BIAS
-Xbias vdd vss rng pu vtail1 vtail2 vbn vbp vcn vcp vcmfb0 vprn vprp vcmi bias
+* OTA 1 INTEGRATING, PHASE 1
+* C1 from the input and C2 from the vcm side of fb on the summing node, with the top plates' wire.
+* CMFB 1 holds Cs open.
+Xbias1i vdd vss rng pu vtail1i tail1i_x vbn1i vbp1i vcn1i vcp1i vcmfb01i vprn1i vprp1i vcmi1i bias
+Xota1i vdd vss gate1i sum1ip v1ip v1in cmc1i vtail1i vbn1i vbp1i vcn1i vcp1i vprn1i vprp1i pu ota
+Xcmfb1i vdd vss v1ip v1in cmc1i vcm vcmfb01i on off off on pu pub cmfb
+XCA1ip sum1ip v1ip vss cap_ca
+XCA1in sum1in v1in vss cap_ca
+XC11ip sum1ip inp vss cap_c1
+XC11in sum1in inn vss cap_c1
+XC21ip sum1ip vcm vss cap_c2
+XC21in sum1in vcm vss cap_c2
+Cw_sum1ip sum1ip vss 50f $ Cw_sum1p of the parent
+Cw_sum1in sum1in vss 50f $ Cw_sum1n of the parent
+Cw_top1ip sum1ip vss 3f $ Cw_top1p of the parent
+Cw_top1in sum1in vss 3f $ Cw_top1n of the parent
+Cw_v1ip v1ip vss 8f $ Cw_v1p of the parent
+Cw_v1in v1in vss 8f $ Cw_v1n of the parent
 
-* OTA 1 IN PHASE 1
-Xota1 vdd vss sum1n sum1p v1p v1n cmc1 vtail1 vbn vbp vcn vcp vprn vprp pu ota
-Xcmfb1 vdd vss v1p v1n cmc1 vcm vcmfb0 on off off on pu pub cmfb
-XCAp sum1p v1p vss cap_ca
-XCAn sum1n v1n vss cap_ca
-XC1p sum1p inp vss cap_c1
-XC1n sum1n inn vss cap_c1
-XC2p sum1p vcm vss cap_c2
-XC2n sum1n vcm vss cap_c2
-Cw_sum1p sum1p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
-Cw_sum1n sum1n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
-Cw_v1p v1p vss 8f $ estimate, 80 um of met1; removed once drawn
-Cw_v1n v1n vss 8f $ estimate, 80 um of met1; removed once drawn
+* OTA 1 HOLDING, PHASE 2
+* CA alone on the summing node. C3 samples v1 against integrator 2's summing node, taken as AC
+* ground, and CMFB 1 joins Cs.
+Xbias1h vdd vss rng pu vtail1h tail1h_x vbn1h vbp1h vcn1h vcp1h vcmfb01h vprn1h vprp1h vcmi1h bias
+Xota1h vdd vss gate1h sum1hp v1hp v1hn cmc1h vtail1h vbn1h vbp1h vcn1h vcp1h vprn1h vprp1h pu ota
+Xcmfb1h vdd vss v1hp v1hn cmc1h vcm vcmfb01h off on on off pu pub cmfb
+XCA1hp sum1hp v1hp vss cap_ca
+XCA1hn sum1hn v1hn vss cap_ca
+XC31hp vcmi1h v1hp vss cap_c3
+XC31hn vcmi1h v1hn vss cap_c3
+Cw_sum1hp sum1hp vss 50f $ Cw_sum1p of the parent
+Cw_sum1hn sum1hn vss 50f $ Cw_sum1n of the parent
+Cw_v1hp v1hp vss 8f $ Cw_v1p of the parent
+Cw_v1hn v1hn vss 8f $ Cw_v1n of the parent
+Cw_c31hp v1hp vss 3f $ Cw_c3p of the parent
+Cw_c31hn v1hn vss 3f $ Cw_c3n of the parent
 
-* OTA 2 IN PHASE 2
-* C4 joins the output to the summing node in this phase, and C2 samples the output against vcmi.
-Xota2 vdd vss sum2n sum2p outp outn cmc2 vtail2 vbn vbp vcn vcp vprn vprp pu ota
-Xcmfb2 vdd vss outp outn cmc2 vcm vcmfb0 on off off on pu pub cmfb
-XCBp sum2p outp vss cap_cb
-XCBn sum2n outn vss cap_cb
-XC3p sum2p vcm vss cap_c3
-XC3n sum2n vcm vss cap_c3
-XC4p sum2p outp vss cap_c4
-XC4n sum2n outn vss cap_c4
-XC2op vcmi outp vss cap_c2
-XC2on vcmi outn vss cap_c2
-Cloadp outp vss 1p
-Cloadn outn vss 1p
-Cw_sum2p sum2p vss 50f $ estimate, top-plate wiring of the array; removed once drawn
-Cw_sum2n sum2n vss 50f $ estimate, top-plate wiring of the array; removed once drawn
-Cw_outp outp vss 10f $ estimate, 100 um of met1; removed once drawn
-Cw_outn outn vss 10f $ estimate, 100 um of met1; removed once drawn
+* OTA 2 INTEGRATING, PHASE 2
+* C3 from v1, which OTA 1 holds, and C4 from the output on the summing node. C2 samples the output
+* against vcmi through the shared fb plate, and CMFB 2 holds Cs open.
+Xbias2i vdd vss rng pu tail2i_x vtail2i vbn2i vbp2i vcn2i vcp2i vcmfb02i vprn2i vprp2i vcmi2i bias
+Xota2i vdd vss gate2i sum2ip out2ip out2in cmc2i vtail2i vbn2i vbp2i vcn2i vcp2i vprn2i vprp2i pu ota
+Xcmfb2i vdd vss out2ip out2in cmc2i vcm vcmfb02i on off off on pu pub cmfb
+XCB2ip sum2ip out2ip vss cap_cb
+XCB2in sum2in out2in vss cap_cb
+XC32ip sum2ip vcm vss cap_c3
+XC32in sum2in vcm vss cap_c3
+XC42ip sum2ip out2ip vss cap_c4
+XC42in sum2in out2in vss cap_c4
+XC22ip vcmi2i out2ip vss cap_c2
+XC22in vcmi2i out2in vss cap_c2
+Cload2ip out2ip vss 1p
+Cload2in out2in vss 1p
+Cw_sum2ip sum2ip vss 50f $ Cw_sum2p of the parent
+Cw_sum2in sum2in vss 50f $ Cw_sum2n of the parent
+Cw_top2ip sum2ip vss 3f $ Cw_top2p of the parent
+Cw_top2in sum2in vss 3f $ Cw_top2n of the parent
+Cw_out2ip out2ip vss 10f $ Cw_outp of the parent
+Cw_out2in out2in vss 10f $ Cw_outn of the parent
+Cw_fb2ip out2ip vss 5f $ Cw_fbp of the parent
+Cw_fb2in out2in vss 5f $ Cw_fbn of the parent
+
+* OTA 2 HOLDING, PHASE 1
+* CB alone on the summing node and the next stage on the output. CMFB 2 joins Cs.
+Xbias2h vdd vss rng pu tail2h_x vtail2h vbn2h vbp2h vcn2h vcp2h vcmfb02h vprn2h vprp2h vcmi2h bias
+Xota2h vdd vss gate2h sum2hp out2hp out2hn cmc2h vtail2h vbn2h vbp2h vcn2h vcp2h vprn2h vprp2h pu ota
+Xcmfb2h vdd vss out2hp out2hn cmc2h vcm vcmfb02h off on on off pu pub cmfb
+XCB2hp sum2hp out2hp vss cap_cb
+XCB2hn sum2hn out2hn vss cap_cb
+Cload2hp out2hp vss 1p
+Cload2hn out2hn vss 1p
+Cw_sum2hp sum2hp vss 50f $ Cw_sum2p of the parent
+Cw_sum2hn sum2hn vss 50f $ Cw_sum2n of the parent
+Cw_out2hp out2hp vss 10f $ Cw_outp of the parent
+Cw_out2hn out2hn vss 10f $ Cw_outn of the parent
+
+* INPUT SOURCES
+* A source in series with each OTA's inp gives the transfer from the OTA's input to the sampled
+* node, which turns the density of that node into the OTA's own input-referred density.
+Vx1i gate1i sum1in dc 0 ac 0
+Vx1h gate1h sum1hn dc 0 ac 0
+Vx2i gate2i sum2in dc 0 ac 0
+Vx2h gate2h sum2hn dc 0 ac 0
 
 * DC SERVOS
 * Ideal servos through 1e15 ohm set the summing nodes, and through 1e9 ohm the cmc lines, as in the
 * open-loop bench. They are open above 1 mHz and made silent, so they add no noise of their own.
-Edm1p sd1p 0 vol='v(vcmi) - 10*(v(v1p) - v(v1n))'
-Edm1n sd1n 0 vol='v(vcmi) + 10*(v(v1p) - v(v1n))'
-Rdm1p sd1p sum1p 1e15 noisy=0
-Rdm1n sd1n sum1n 1e15 noisy=0
-Ecm1 scm1 0 vol='v(vcmfb0) + 10*((v(v1p) + v(v1n))/2 - v(vcm))'
-Rcm1 scm1 cmc1 1e9 noisy=0
-Edm2p sd2p 0 vol='v(vcmi) - 10*(v(outp) - v(outn))'
-Edm2n sd2n 0 vol='v(vcmi) + 10*(v(outp) - v(outn))'
-Rdm2p sd2p sum2p 1e15 noisy=0
-Rdm2n sd2n sum2n 1e15 noisy=0
-Ecm2 scm2 0 vol='v(vcmfb0) + 10*((v(outp) + v(outn))/2 - v(vcm))'
-Rcm2 scm2 cmc2 1e9 noisy=0
+.subckt servo sump sumn outp outn cmc vcmi vcmfb0 vcm
+Edmp sdp 0 vol='v(vcmi) - 10*(v(outp) - v(outn))'
+Edmn sdn 0 vol='v(vcmi) + 10*(v(outp) - v(outn))'
+Rdmp sdp sump 1e15 noisy=0
+Rdmn sdn sumn 1e15 noisy=0
+Ecm scm 0 vol='v(vcmfb0) + 10*((v(outp) + v(outn))/2 - v(vcm))'
+Rcm scm cmc 1e9 noisy=0
+.ends
+Xservo1i sum1ip sum1in v1ip v1in cmc1i vcmi1i vcmfb01i vcm servo
+Xservo1h sum1hp sum1hn v1hp v1hn cmc1h vcmi1h vcmfb01h vcm servo
+Xservo2i sum2ip sum2in out2ip out2in cmc2i vcmi2i vcmfb02i vcm servo
+Xservo2h sum2hp sum2hn out2hp out2hn cmc2h vcmi2h vcmfb02h vcm servo
 
 * INPUT CAPACITANCE PROBE
-* A third OTA on its own bias, outputs held at vcm and inputs driven in antiphase about vcmi,
-* gives Cp per half. It shares no node with the two networks, so it adds nothing to their noise.
+* A fifth OTA on its own bias, outputs held at vcm and inputs driven in antiphase about vcmi,
+* gives Cp per half, the OTA's own input without the wiring.
 Xbiasx vdd vss rng pu vtailx vtailx2 vbnx vbpx vcnx vcpx vcmfb0x vprnx vprpx vcmix bias
 Xotax vdd vss probep proben heldp heldn vcmfb0x vtailx vbnx vbpx vcnx vcpx vprnx vprpx pu ota
 Vheldp heldp 0 0.9
@@ -93,8 +134,17 @@ Vheldn heldn 0 0.9
 Ecmix cmixp 0 vcmix 0 1
 Vprobep cmixp probep dc 0 ac 0.5
 Vproben cmixp proben dc 0 ac -0.5
-Cw_probep probep vss 4f $ estimate, 40 um of met1; removed once drawn
-Cw_proben proben vss 4f $ estimate, 40 um of met1; removed once drawn
+
+* CMFB SENSE LOAD
+* Two CMFBs with their outputs driven in antiphase about vcm, one with Cs open and one with Cs
+* joined, give the load that each CMFB puts on its OTA in either phase.
+Vcmfb0x cmfb0x 0 0.7
+Vloadp cmfbsp_drive 0 dc 0.9 ac 0.5
+Vloadn cmfbsn_drive 0 dc 0.9 ac -0.5
+Vloadop cmfbop_drive 0 dc 0.9 ac 0.5
+Vloadon cmfbon_drive 0 dc 0.9 ac -0.5
+Xcmfbo vdd vss cmfbop_drive cmfbon_drive cmco vcm cmfb0x on off off on pu pub cmfb
+Xcmfbj vdd vss cmfbsp_drive cmfbsn_drive cmcj vcm cmfb0x off on on off pu pub cmfb
 
 * UNIT CAPACITOR
 Vunit unit 0 dc 0 ac 1
@@ -112,104 +162,122 @@ option gmin=1e-15
 option noklu
 
 * OPERATING POINT
-save vbn vbp kelvin xota1.gn_outp xota1.gn_outn xota1.gp_outp xota1.gp_outn
-save xota2.gn_outp xota2.gn_outn xota2.gp_outp xota2.gp_outn
+* Every floating gate of the four OTAs against the line of its own bias.
+save kelvin
+foreach net 1i 1h 2i 2h
+  save vbn{$net} vbp{$net} xota{$net}.gn_outp xota{$net}.gn_outn xota{$net}.gp_outp xota{$net}.gp_outn
+end
 op
-let offsets = vector(8)
-let offsets[0] = abs(v(xota1.gn_outp) - v(vbn))
-let offsets[1] = abs(v(xota1.gn_outn) - v(vbn))
-let offsets[2] = abs(v(xota1.gp_outp) - v(vbp))
-let offsets[3] = abs(v(xota1.gp_outn) - v(vbp))
-let offsets[4] = abs(v(xota2.gn_outp) - v(vbn))
-let offsets[5] = abs(v(xota2.gn_outn) - v(vbn))
-let offsets[6] = abs(v(xota2.gp_outp) - v(vbp))
-let offsets[7] = abs(v(xota2.gp_outn) - v(vbp))
-let gate_offset_mv = 1000*vecmax(offsets)
+let worst = 0
+foreach net 1i 1h 2i 2h
+  let worst = max(worst, abs(v(xota{$net}.gn_outp) - v(vbn{$net})))
+  let worst = max(worst, abs(v(xota{$net}.gn_outn) - v(vbn{$net})))
+  let worst = max(worst, abs(v(xota{$net}.gp_outp) - v(vbp{$net})))
+  let worst = max(worst, abs(v(xota{$net}.gp_outn) - v(vbp{$net})))
+end
+let gate_offset_mv = 1000*worst
 let temperature = v(kelvin)
 echo "gate_offset_mv = $&gate_offset_mv"
-set gate_offset_mv = "$&gate_offset_mv"
-set kelvin = "$&temperature"
+echo "kelvin = $&temperature"
 
 * CAPACITANCES
-save vunit#branch vprobep#branch
+save vunit#branch vprobep#branch vloadop#branch vloadp#branch
 ac lin 1 1e6 1e6
-let unit_c = abs(imag(vunit#branch))/(2*pi*1e6)
-let cp = abs(imag(vprobep#branch))/(2*pi*1e6*0.5)
-let unit_ff = unit_c*1e15
-let cp_ff = cp*1e15
+let unit_ff = 1e15*abs(imag(vunit#branch))/(2*pi*1e6)
+let cp_ff = 1e15*abs(imag(vprobep#branch))/(2*pi*1e6*0.5)
+let open_ff = 1e15*abs(imag(vloadop#branch))/(2*pi*1e6*0.5)
+let joined_ff = 1e15*abs(imag(vloadp#branch))/(2*pi*1e6*0.5)
 echo "unit_ff = $&unit_ff"
 echo "cp_ff = $&cp_ff"
-set unit_c = "$&unit_c"
-set cp = "$&cp"
+echo "cmfb_open_ff = $&open_ff"
+echo "cmfb_joined_ff = $&joined_ff"
 
-* OTA 1
+* SPECTRA
 * A save list left from the runs above keeps .noise from writing its vectors, so it is reset here.
+* For each network: the density up to fs/2 with each device's share, whose pseudo-resistors are
+* the floating gates' own noise, and the total above fs/2, which folds.
 save all
-let band_high = fs/20
-set band_high = "$&band_high"
-noise v(sum1p, sum1n) vinp dec 20 1e3 1e10
-set wide1 = "$&onoise_total"
-* The spectra of the first and third noise runs are plots noise1 and noise5, and point 40 of dec 20
-* from 1 kHz is 100 kHz. The densities print only where both points sit there.
-* In band the loop holds the summing node at the OTA's own input noise, so this is its density.
-let density_hz = noise1.frequency[40]
-let density = 1e9*noise1.onoise_spectrum[40]
-set density_hz = "$&density_hz"
-set density1 = "$&density"
-noise v(sum1p, sum1n) vinp dec 20 1e3 $band_high 1
-set band1 = "$&onoise_total"
-let gates = 0
+let nyquist = fs/2
+set nyquist = "$&nyquist"
+noise v(sum1ip, sum1in) vinp dec 40 1e3 $nyquist 1
+setplot previous
+let gates = 0*onoise_spectrum
 foreach device xmr1 xmr2 xmr3 xmr4
-  let gates = gates + onoise_total.m.xota1.{$device}.msky130_fd_pr__nfet_01v8^2
+  let gates = gates + onoise.m.xota1i.{$device}.msky130_fd_pr__nfet_01v8^2
 end
-set gates1 = "$&gates"
+let gates = sqrt(gates)
+write noise_1i.raw frequency onoise_spectrum gates
+noise v(sum1ip, sum1in) vinp dec 20 $nyquist 1e10
+let folded_uv = 1e6*onoise_total
+echo "folded_1i_uv = $&folded_uv"
+setplot previous
+write folded_1i.raw frequency onoise_spectrum
 
-* OTA 2
-noise v(sum2p, sum2n) vinp dec 20 1e3 1e10
-set wide2 = "$&onoise_total"
-let density_hz = noise5.frequency[40]
-let density = 1e9*noise5.onoise_spectrum[40]
-set density2_hz = "$&density_hz"
-set density2 = "$&density"
-noise v(sum2p, sum2n) vinp dec 20 1e3 $band_high 1
-set band2 = "$&onoise_total"
-let gates = 0
+noise v(v1hp, v1hn) vinp dec 40 1e3 $nyquist 1
+setplot previous
+let gates = 0*onoise_spectrum
 foreach device xmr1 xmr2 xmr3 xmr4
-  let gates = gates + onoise_total.m.xota2.{$device}.msky130_fd_pr__nfet_01v8^2
+  let gates = gates + onoise.m.xota1h.{$device}.msky130_fd_pr__nfet_01v8^2
 end
-set gates2 = "$&gates"
+let gates = sqrt(gates)
+write noise_1h.raw frequency onoise_spectrum gates
+noise v(v1hp, v1hn) vinp dec 20 $nyquist 1e10
+let folded_uv = 1e6*onoise_total
+echo "folded_1h_uv = $&folded_uv"
+setplot previous
+write folded_1h.raw frequency onoise_spectrum
 
-* TERMS
-let unit_c = $unit_c
-let cp = $cp
-let c1 = 5*unit_c
-let c2 = 5*unit_c
-let c3 = 7*unit_c
-let c4 = 7*unit_c
-let factor1 = (c1 + c2 + cp)/c1
-let factor2 = (c3 + c4 + cp)/c3
-let share = ($band_high - 1e3)/(fs/2)
-let ota1 = (share*$wide1^2 + $band1^2 - $gates1)*factor1^2
-let ota2 = (share*$wide2^2 + $band2^2 - $gates2)*factor2^2
-let gates = $gates1*factor1^2 + $gates2*factor2^2
-let ktc = 2*2*boltz*$kelvin*(1/c1 + c2/c1^2 + 1/c3 + c4/c3^2)*share
-let total = ota1 + ota2 + gates + ktc
+noise v(sum2ip, sum2in) vinp dec 40 1e3 $nyquist 1
+setplot previous
+let gates = 0*onoise_spectrum
+foreach device xmr1 xmr2 xmr3 xmr4
+  let gates = gates + onoise.m.xota2i.{$device}.msky130_fd_pr__nfet_01v8^2
+end
+let gates = sqrt(gates)
+write noise_2i.raw frequency onoise_spectrum gates
+noise v(sum2ip, sum2in) vinp dec 20 $nyquist 1e10
+let folded_uv = 1e6*onoise_total
+echo "folded_2i_uv = $&folded_uv"
+setplot previous
+write folded_2i.raw frequency onoise_spectrum
 
-let ota1_uv = 1e6*sqrt(ota1)
-let ota2_uv = 1e6*sqrt(ota2)
-let gates_uv = 1e6*sqrt(gates)
-let ktc_uv = 1e6*sqrt(ktc)
-let input_uv = 1e6*sqrt(total)
-echo "ota1_uv = $&ota1_uv"
-echo "ota2_uv = $&ota2_uv"
-echo "gates_uv = $&gates_uv"
-echo "ktc_uv = $&ktc_uv"
-if abs($density_hz - 1e5) < 1 & abs($density2_hz - 1e5) < 1
-  echo "ota1_density_nv = $density1"
-  echo "ota2_density_nv = $density2"
+noise v(out2hp, out2hn) vinp dec 40 1e3 $nyquist 1
+setplot previous
+let gates = 0*onoise_spectrum
+foreach device xmr1 xmr2 xmr3 xmr4
+  let gates = gates + onoise.m.xota2h.{$device}.msky130_fd_pr__nfet_01v8^2
 end
-if $gate_offset_mv < 1 & unit_c > 1e-13 & cp > 0
-  echo "input_uv = $&input_uv"
-end
+let gates = sqrt(gates)
+write noise_2h.raw frequency onoise_spectrum gates
+noise v(out2hp, out2hn) vinp dec 20 $nyquist 1e10
+let folded_uv = 1e6*onoise_total
+echo "folded_2h_uv = $&folded_uv"
+setplot previous
+write folded_2h.raw frequency onoise_spectrum
+
+* TRANSFERS
+* From each series source alone to the node that its network samples.
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vx1i[acmag] = 1
+ac dec 40 1e3 1e10
+let transfer = mag(v(sum1ip, sum1in))
+write transfer_1i.raw frequency transfer
+alter @vx1i[acmag] = 0
+alter @vx1h[acmag] = 1
+ac dec 40 1e3 1e10
+let transfer = mag(v(v1hp, v1hn))
+write transfer_1h.raw frequency transfer
+alter @vx1h[acmag] = 0
+alter @vx2i[acmag] = 1
+ac dec 40 1e3 1e10
+let transfer = mag(v(sum2ip, sum2in))
+write transfer_2i.raw frequency transfer
+alter @vx2i[acmag] = 0
+alter @vx2h[acmag] = 1
+ac dec 40 1e3 1e10
+let transfer = mag(v(out2hp, out2hn))
+write transfer_2h.raw frequency transfer
+alter @vx2h[acmag] = 0
 .endc
 .end

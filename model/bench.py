@@ -1,4 +1,4 @@
-"""The model and agree benches: block simulations at the corner, then the filter model."""
+"""The model, agree and noise benches: block simulations at the corner, then the filter model."""
 
 import argparse
 import os
@@ -13,8 +13,9 @@ sys.path[:0] = [str(ROOT), str(ROOT / "python")]
 
 from model.blocks import (BlockError, array_units, child_cpu_seconds,  # noqa: E402
                           instance_values, simulate, unit_geometry)
-from model.ldi import Capacitors, LdiBiquad, Ota, ideal_corner, series  # noqa: E402
+from model.ldi import TERMS, Capacitors, LdiBiquad, Ota, ideal_corner, series  # noqa: E402
 from model.measure import find_corner, long_spectrum, tone_gains  # noqa: E402
+from model.noise import Island, estimate, model_terms, read_networks  # noqa: E402
 from rakebaseband.rawfile import RawFileError, read_raw  # noqa: E402
 from rakebaseband.tone import ToneError, sample_at, tone_gain_thd  # noqa: E402
 
@@ -38,30 +39,62 @@ def environment():
 
 
 # PARAMETERS FROM THE BLOCKS
-def build_model(header, netlist, folder, range_l, temperature):
-    gain = simulate("benches/ota_ac.sp", header, netlist, folder, ["dc_gain_db"])
-    step = simulate("benches/model_step.sp", header, netlist, folder,
-                    ["tau_ns", "slew_v_per_us"])
-    network = simulate("benches/model_noise.sp", header, netlist, folder,
-                       ["gate_offset_mv", "unit_ff", "cp_ff", "cmfb_open_ff",
-                        "cmfb_joined_ff", "ota1_uv", "ota2_uv"])
-    if network["gate_offset_mv"] >= 1:
-        raise BlockError(f"model_noise: floating gates {network['gate_offset_mv']:.3g} mV "
-                         "from their lines")
+NETWORK_FIGURES = ["gate_offset_mv", "kelvin", "unit_ff", "cp_ff", "cmfb_open_ff", "cmfb_joined_ff",
+                   "folded_1i_uv", "folded_1h_uv", "folded_2i_uv", "folded_2h_uv"]
 
+
+def simulate_networks(header, netlist, folder):
+    """Both OTAs in their integrating and holding networks, with the filter's capacitors."""
+    network = simulate("benches/noise.sp", header, netlist, folder, NETWORK_FIGURES)
+    if network["gate_offset_mv"] >= 1:
+        raise BlockError(f"noise: floating gates {network['gate_offset_mv']:.3g} mV "
+                         "from their lines")
+    if network["unit_ff"] <= 100 or network["cp_ff"] <= 0:
+        raise BlockError(f"noise: unit {network['unit_ff']:.4g} fF, OTA input "
+                         f"{network['cp_ff']:.4g} fF")
+    return network
+
+
+def wiring():
+    """Summing-node and top-plate wire estimates of the parent, which the networks must carry."""
+    parent = instance_values(ROOT / "cells" / "biquad.spice",
+                             ["Cw_sum1p", "Cw_sum2p", "Cw_top1p", "Cw_top2p"])
+    networks = instance_values(ROOT / "benches" / "noise.sp",
+                               ["Cw_sum1ip", "Cw_sum1hp", "Cw_sum2ip", "Cw_sum2hp",
+                                "Cw_top1ip", "Cw_top2ip"])
+    summing = {parent["Cw_sum1p"], parent["Cw_sum2p"], networks["Cw_sum1ip"],
+               networks["Cw_sum1hp"], networks["Cw_sum2ip"], networks["Cw_sum2hp"]}
+    top = {parent["Cw_top1p"], parent["Cw_top2p"], networks["Cw_top1ip"], networks["Cw_top2ip"]}
+    if len(summing) != 1 or len(top) != 1:
+        raise BlockError("the noise networks' wire estimates differ from cells/biquad.spice")
+    return summing.pop(), top.pop()
+
+
+def filter_capacitors(network):
     units, geometry = array_units()
-    if unit_geometry(ROOT / "benches" / "model_noise.sp", "XUnit") != geometry:
+    if unit_geometry(ROOT / "benches" / "noise.sp", "XUnit") != geometry:
         raise BlockError("the unit capacitor probe differs from the arrays' unit")
     unit = network["unit_ff"] * 1e-15
-    ota_input = network["cp_ff"] * 1e-15
-    cmfb_open = network["cmfb_open_ff"] * 1e-15
+    summing, top = wiring()
     load = instance_values(ROOT / "benches" / "tone.sp", ["Cloadp"])["Cloadp"]
     capacitors = Capacitors(
         c1=units["cap_c1"] * unit, c2=units["cap_c2"] * unit,
         c3=units["cap_c3"] * unit, c4=units["cap_c4"] * unit,
         ca=units["cap_ca"] * unit, cb=units["cap_cb"] * unit,
-        input=ota_input, load=load, cmfb_open=cmfb_open,
-        cmfb_joined=network["cmfb_joined_ff"] * 1e-15)
+        input=network["cp_ff"] * 1e-15 + summing, top=top, load=load,
+        cmfb_open=network["cmfb_open_ff"] * 1e-15, cmfb_joined=network["cmfb_joined_ff"] * 1e-15)
+    return capacitors, units
+
+
+def build_model(header, netlist, folder, range_l, temperature):
+    gain = simulate("benches/ota_ac.sp", header, netlist, folder, ["dc_gain_db"])
+    step = simulate("benches/model_step.sp", header, netlist, folder,
+                    ["tau_ns", "slew_v_per_us"])
+    network = simulate_networks(header, netlist, folder)
+    capacitors, units = filter_capacitors(network)
+    noise = read_networks(folder, network)
+    unit = network["unit_ff"] * 1e-15
+    ota_input = network["cp_ff"] * 1e-15
 
     # The step fixture is integrator 2 with a step branch in place of C3, so its time
     # constant and slew rate give the OTA's gm and slew current under that load.
@@ -70,27 +103,23 @@ def build_model(header, netlist, folder, range_l, temperature):
     feedback = (fixture["XCBP"] + fixture["XC4P"]) * unit
     fixture_beta = feedback / (feedback + fixture["XCSP"] * unit + ota_input)
     fixture_load = series(feedback, fixture["XCSP"] * unit + ota_input) \
-        + fixture["XC2P"] * unit + fixture["Cloadp"] + cmfb_open
+        + fixture["XC2P"] * unit + fixture["Cloadp"] + capacitors.cmfb_open
     gm = fixture_load / (fixture_beta * step["tau_ns"] * 1e-9)
     slew_current = step["slew_v_per_us"] * 1e6 * fixture_load
+    ota = Ota(gain=10 ** (gain["dc_gain_db"] / 20), gm=gm, slew_current=slew_current)
 
-    def ota(noise_uv):
-        return Ota(gain=10 ** (gain["dc_gain_db"] / 20), gm=gm, slew_current=slew_current,
-                   noise_v2=(noise_uv * 1e-6) ** 2)
-
-    model = LdiBiquad(capacitors, ota(network["ota1_uv"]), ota(network["ota2_uv"]),
-                      CLOCK[range_l], temperature, seed=SEED)
+    model = LdiBiquad(capacitors, ota, ota, CLOCK[range_l], temperature, seed=SEED, noise=noise)
     blocks = {
         "ota_gain_db": gain["dc_gain_db"],
         "tau_ns": step["tau_ns"],
         "slew_v_per_us": step["slew_v_per_us"],
         "unit_ff": network["unit_ff"],
         "cp_ff": network["cp_ff"],
-        "ota1_uv": network["ota1_uv"],
-        "ota2_uv": network["ota2_uv"],
         "gm_ms": gm * 1e3,
         "slew_ua": slew_current * 1e6,
     }
+    for suffix in ("1i", "1h", "2i", "2h"):
+        blocks[f"folded_{suffix}_uv"] = network[f"folded_{suffix}_uv"]
     for name, value in units.items():
         blocks[f"{name}_units"] = value
     return model, blocks
@@ -198,13 +227,59 @@ def agree_bench():
     print(f"error_db = {model_db - transistor_db:.4f}")
 
 
+# NOISE BENCH
+def density_at(network, frequency):
+    return 1e9 * float(np.exp(np.interp(np.log(frequency), np.log(network.frequency),
+                                        np.log(network.density))))
+
+
+def noise_bench():
+    """The estimate of each term from the recursion, and the model's own figure beside it."""
+    header, netlist, folder, range_l, _ = environment()
+    network = simulate_networks(header, netlist, folder)
+    capacitors, _ = filter_capacitors(network)
+    noise = read_networks(folder, network)
+    clock = CLOCK[range_l]
+    temperature = network["kelvin"]
+    island = Island(capacitors.c1, capacitors.c2, capacitors.c3, capacitors.c4, capacitors.ca,
+                    capacitors.cb, capacitors.input, capacitors.top)
+    terms = estimate(island, noise, clock, temperature)
+    # The model's OTAs settle fully with infinite gain here. Their gain and settling move no term
+    # by more than about 0.01 dB, and the OTA benches stay out of this one.
+    model = LdiBiquad(capacitors, Ota(), Ota(), clock, temperature, noise=noise)
+    modelled = model_terms(model)
+
+    figures = {"unit_ff": network["unit_ff"], "cp_ff": network["cp_ff"],
+               "kelvin": temperature}
+    for suffix in ("1i", "1h", "2i", "2h"):
+        figures[f"folded_{suffix}_uv"] = network[f"folded_{suffix}_uv"]
+    figures["ota1_density_nv"] = density_at(noise.integrate1, 1e5)
+    figures["ota2_density_nv"] = density_at(noise.integrate2, 1e5)
+    worst = 0.0
+    for term in TERMS:
+        error = 10 * np.log10(modelled[term] / terms[term])
+        worst = max(worst, abs(error))
+        figures[f"{term}_uv"] = 1e6 * np.sqrt(terms[term])
+        figures[f"model_{term}_uv"] = 1e6 * np.sqrt(modelled[term])
+        figures[f"model_{term}_db"] = error
+    for ota in ("ota1", "ota2"):
+        total = sum(terms[term] for term in TERMS if term.startswith(ota))
+        figures[f"{ota}_uv"] = 1e6 * np.sqrt(total)
+    figures["model_input_uv"] = 1e6 * np.sqrt(sum(modelled.values()))
+    figures["model_worst_db"] = worst
+    print_figures(figures)
+    print(f"input_uv = {1e6 * np.sqrt(sum(terms.values())):.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "agree"])
+    parser.add_argument("bench", choices=["model", "agree", "noise"])
     bench = parser.parse_args().bench
     try:
         if bench == "model":
             model_bench()
+        elif bench == "noise":
+            noise_bench()
         else:
             agree_bench()
     except (BlockError, OSError, ValueError) as error:

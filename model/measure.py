@@ -75,5 +75,5 @@ def long_spectrum(model, frequency, amplitude, band, clocks=16384, settle_clocks
     frequencies = np.arange(power.size) * model.clock / clocks
     return Spectrum(float(10 * np.log10(signal / noise)),
                     float(10 * np.log10(signal / spurs.max())),
-                    float(1e6 * np.sqrt(noise / 2)),
+                    float(1e6 * np.sqrt(noise)),
                     frequencies, 10 * np.log10(np.maximum(power, 1e-30) / signal))

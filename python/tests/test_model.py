@@ -1,4 +1,5 @@
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +9,10 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model.blocks import BlockError, array_units, compose, instance_values  # noqa: E402
-from model.ldi import Capacitors, LdiBiquad, Ota, Phase, settle  # noqa: E402
+from model.ldi import (POINTS, Capacitors, LdiBiquad, Network, Ota, Phase, SampleNoise,  # noqa: E402
+                       ideal_response, settle)
 from model.measure import find_corner, long_spectrum, tone_gains  # noqa: E402
+from model.noise import Island, estimate, model_terms, responses  # noqa: E402
 
 UNIT = 200e-15
 CLOCK = 20e6
@@ -19,6 +22,10 @@ COUNTS = dict(c1=5, c2=5, c3=7, c4=7, ca=23, cb=16)
 def capacitors(**changes):
     counts = dict(COUNTS, **changes)
     return Capacitors(**{name: units * UNIT for name, units in counts.items()})
+
+
+def loaded(input=900e-15, top=3e-15):
+    return replace(capacitors(), input=input, top=top)
 
 
 def z_corner(c1, c2, c3, c4, ca, cb, clock=CLOCK):
@@ -107,9 +114,22 @@ def test_known_slew_limit_shows_in_a_step():
 
 
 # NOISE
+def flat_network(rms, density, corner=1e5):
+    """A network whose samples fold `rms` and whose in-band density has a flicker corner."""
+    frequency = np.geomspace(1e3, CLOCK / 2, 120)
+    shape = density * np.sqrt(1 + corner / frequency)
+    return Network(rms ** 2, frequency, shape, 0.1 * shape)
+
+
+def sample_noise():
+    return SampleNoise(flat_network(70e-6, 3.5e-9), flat_network(90e-6, 4.2e-9),
+                       flat_network(50e-6, 3.5e-9), flat_network(100e-6, 4.3e-9))
+
+
 def noisy_model(seed):
-    ota = Ota(gain=3000.0, noise_v2=(70e-6) ** 2)
-    return LdiBiquad(capacitors(), ota, ota, CLOCK, temperature=300.0, seed=seed)
+    ota = Ota(gain=3000.0)
+    return LdiBiquad(loaded(), ota, ota, CLOCK, temperature=300.0,
+                     seed=seed, noise=sample_noise())
 
 
 def test_fixed_seed_gives_the_same_noise_record_twice():
@@ -130,6 +150,81 @@ def test_spectrum_sees_the_noise_and_the_tone():
     spectrum = long_spectrum(noisy_model(3), CLOCK / 80, 0.4, CLOCK / 20, clocks=4096)
     assert 40 < spectrum.snr_db < 100
     assert 10 < spectrum.noise_uv < 1000
+
+
+class WhiteRecord:
+    """Stands in for the model: the source plus white noise of a known rms."""
+
+    def __init__(self, rms, seed=11):
+        self.clock = CLOCK
+        self.rms = rms
+        self.seed = seed
+
+    def run(self, source):
+        return source + self.rms * np.random.default_rng(self.seed).standard_normal(source.size)
+
+
+def test_spectrum_reads_a_white_record_of_known_rms():
+    band = CLOCK / 20
+    spectrum = long_spectrum(WhiteRecord(100e-6), CLOCK / 80, 0.4, band, clocks=65536)
+    expected = 100 * np.sqrt(band / (CLOCK / 2))
+    assert spectrum.noise_uv == pytest.approx(expected, rel=0.02)
+
+
+def test_spectrum_of_twice_the_rms_reads_twice_as_much():
+    band = CLOCK / 20
+    single = long_spectrum(WhiteRecord(100e-6), CLOCK / 80, 0.4, band, clocks=16384)
+    double = long_spectrum(WhiteRecord(200e-6), CLOCK / 80, 0.4, band, clocks=16384)
+    assert double.noise_uv == pytest.approx(2 * single.noise_uv, rel=1e-6)
+
+
+# NOISE RECURSION
+def island(**changes):
+    c = capacitors()
+    values = dict(c1=c.c1, c2=c.c2, c3=c.c3, c4=c.c4, ca=c.ca, cb=c.cb, input=900e-15, top=3e-15)
+    return Island(**dict(values, **changes))
+
+
+def test_recursion_gives_the_filter_one_clock_late():
+    frequency = np.geomspace(1e3, CLOCK / 4, 50)
+    delay = np.exp(-2j * np.pi * frequency / CLOCK)
+    response = responses(island(), CLOCK, frequency)["signal"]
+    assert np.allclose(response, ideal_response(capacitors(), frequency, CLOCK) * delay, rtol=1e-9)
+
+
+def test_slow_summing_node_noise_of_ota_1_refers_by_its_sampling_branches():
+    # The summing node does not move between phases, so Cp takes no charge.
+    c = island()
+    response = responses(c, CLOCK, np.array([1.0]))
+    referral = abs(response["integrate1"][0] / response["signal"][0])
+    assert referral == pytest.approx((c.c1 + c.c2 + c.top) / c.c1, rel=1e-6)
+
+
+def test_hold_sample_of_ota_2_reaches_the_output_alone():
+    response = responses(island(), CLOCK, np.geomspace(1e3, CLOCK / 2, 20))
+    assert np.allclose(response["hold2"], 1.0)
+    model = LdiBiquad(loaded(top=0.0), Ota(), Ota(), CLOCK)
+    samples = np.random.default_rng(4).normal(0, 1e-4, 200)
+    output = model.run(np.zeros(200), {"hold2": samples})
+    assert np.allclose(output, samples, rtol=0, atol=1e-15)
+
+
+def test_model_injects_the_samples_of_the_recursion():
+    noise = sample_noise()
+    c = loaded()
+    terms = estimate(island(), noise, CLOCK, 300.0)
+    modelled = model_terms(LdiBiquad(c, Ota(), Ota(), CLOCK, 300.0, noise=noise), clocks=20000)
+    for term, variance in terms.items():
+        assert 10 * np.log10(modelled[term] / variance) == pytest.approx(0, abs=0.05), term
+
+
+def test_every_point_takes_samples():
+    model = LdiBiquad(loaded(), Ota(), Ota(), CLOCK)
+    quiet = model.run(np.zeros(300))
+    for point in POINTS:
+        samples = np.zeros(300)
+        samples[100] = 1e-3 if point.startswith(("integrate", "hold")) else 1e-15
+        assert not np.array_equal(model.run(np.zeros(300), {point: samples}), quiet), point
 
 
 # NETLIST COUNTS
