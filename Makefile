@@ -6,7 +6,7 @@ CONFIG := signoff/biquad.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 
-.PHONY: setup build caparrays rtl gates layout extract sizing tone test pytest ctrl signoff pending review crossings mismatch plots datasheet clean
+.PHONY: setup build caparrays rtl gates layout extract sizing tone test pytest ctrl signoff pending review crossings mismatch noise-transient plots datasheet clean
 
 # SET-UP AND BUILD
 setup:
@@ -108,6 +108,20 @@ mismatch: setup build
 	mkdir -p build/review
 	signoff sim review/review.toml tone --corner ss_cold --samples 8 --at range_l=0 --out build/review/mismatch_tone 2>&1 | tee build/review/mismatch_tone.txt
 	signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 --out build/review/mismatch_start 2>&1 | tee build/review/mismatch_start.txt
+
+# NOISE TRANSIENT
+# The whole filter at tt in range H with seeded white noise at each OTA input, sized from the noise
+# bench's .noise run at the same corner, against the estimate for those sources. 4,800 clocks put
+# 240 periodogram bins in the band. Outside CI: about 95 minutes on one core. Figures land in
+# build/noise-transient/figures.txt.
+NOISE_CLOCKS := 4800
+NOISE_ESTIMATE := build/noise-transient/estimate
+
+noise-transient: setup caparrays rtl gates layout extract
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(NOISE_ESTIMATE)
+	$(PYTHON) model/noise_transient.py $(NOISE_ESTIMATE)/spec/noise/tt_range_l_0 build/noise-transient/run \
+		--clocks $(NOISE_CLOCKS) --spiceinit $(NOISE_ESTIMATE)/spice/.spiceinit > build/noise-transient/figures.txt
+	cat build/noise-transient/figures.txt
 
 # DATASHEET PLOTS
 # The tone at tt and at its worst corner, the slowest step, the cold start and the sizing tables,

@@ -26,7 +26,10 @@ class Island:
 
 
 # RECURSION
-def responses(island, clock, frequency):
+NODES = {"y2": 2, "v1": 3, "output": 4}
+
+
+def responses(island, clock, frequency, node="output"):
     """Output at the end of each phase 1 for a unit of each source, by frequency.
 
     The unknowns are the charge that each summing-node island keeps while its OTA holds (Q1 from
@@ -42,6 +45,7 @@ def responses(island, clock, frequency):
     with S2 = CB + C4 + C3 + Cp + Ct. e1 and e2 are the summing-node samples at the ends of the
     integrating phases, h1 and h2 the output samples at the ends of the holding phases, q1 the
     top-plate charge into island 1 and r2, s2 that into island 2 before and after phase 2.
+    `node` picks y2 or v1 in place of the output.
     """
     c = island
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / clock)
@@ -74,7 +78,7 @@ def responses(island, clock, frequency):
     names = list(sources)
     vectors = np.array([sources[name] for name in names], dtype=complex).T
     solved = np.linalg.solve(matrix, np.broadcast_to(vectors, (count, 5, len(names))))
-    return {name: solved[:, 4, index] for index, name in enumerate(names)}
+    return {name: solved[:, NODES[node], index] for index, name in enumerate(names)}
 
 
 def band_grid(clock):
@@ -85,35 +89,27 @@ def integrate(frequency, values):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(frequency)))
 
 
-def estimate(island, noise, clock, temperature):
-    """Input-referred variance of each term over the band, from the recursion."""
-    frequency = band_grid(clock)
-    response = responses(island, clock, frequency)
-    refer = 1 / np.abs(response["signal"]) ** 2
+def spectra(island, noise, clock, temperature, frequency, node="output"):
+    """One-sided density of each term at a node (V^2/Hz), before any referral."""
+    response = responses(island, clock, frequency, node)
     half = np.exp(1j * np.pi * frequency / clock)
     white = 2 / clock
 
     def folded(point, network):
-        return integrate(frequency, network.folded * white * np.abs(response[point]) ** 2 * refer)
+        return network.folded * white * np.abs(response[point]) ** 2
 
     def band(gates, *pairs):
         # One OTA's two samples carry the same in-band noise, half a period apart.
         total = 0.0
-        for first, second, first_point, second_point, late in pairs:
-            shift_first = half if late == first_point else 1
-            shift_second = half if late == second_point else 1
-            output = (response[first_point] * first.low(frequency, gates) * shift_first
-                      + response[second_point] * second.low(frequency, gates) * shift_second)
-            total += integrate(frequency, np.abs(output) ** 2 * refer)
+        for first, second, first_point, second_point in pairs:
+            output = (response[first_point] * first.low(frequency, gates)
+                      + response[second_point] * second.low(frequency, gates) * half)
+            total = total + np.abs(output) ** 2
         return total
 
-    ota1 = (noise.integrate1, noise.hold1, "integrate1", "hold1", "hold1")
-    ota2 = (noise.hold2, noise.integrate2, "hold2", "integrate2", "integrate2")
+    ota1 = (noise.integrate1, noise.hold1, "integrate1", "hold1")
+    ota2 = (noise.hold2, noise.integrate2, "hold2", "integrate2")
     kt = 2 * BOLTZMANN * temperature
-    ktc = integrate(frequency, kt * white * refer * (
-        2 * (island.c1 + island.c2) * np.abs(response["charge1"]) ** 2
-        + (island.c3 + island.c4) * (np.abs(response["reset2"]) ** 2
-                                      + np.abs(response["split2"]) ** 2)))
     return {
         "ota1_integrating": folded("integrate1", noise.integrate1),
         "ota1_holding": folded("hold1", noise.hold1),
@@ -122,8 +118,18 @@ def estimate(island, noise, clock, temperature):
         "ota2_holding": folded("hold2", noise.hold2),
         "ota2_band": band(False, ota2),
         "gates": band(True, ota1, ota2),
-        "ktc": ktc,
+        "ktc": kt * white * (2 * (island.c1 + island.c2) * np.abs(response["charge1"]) ** 2
+                             + (island.c3 + island.c4) * (np.abs(response["reset2"]) ** 2
+                                                          + np.abs(response["split2"]) ** 2)),
     }
+
+
+def estimate(island, noise, clock, temperature):
+    """Input-referred variance of each term over the band, from the recursion."""
+    frequency = band_grid(clock)
+    refer = 1 / np.abs(responses(island, clock, frequency)["signal"]) ** 2
+    return {term: integrate(frequency, density * refer)
+            for term, density in spectra(island, noise, clock, temperature, frequency).items()}
 
 
 # THE MODEL'S FIGURES

@@ -13,6 +13,7 @@ from model.ldi import (POINTS, Capacitors, LdiBiquad, Network, Ota, Phase, Sampl
                        ideal_response, settle)
 from model.measure import find_corner, long_spectrum, tone_gains  # noqa: E402
 from model.noise import Island, estimate, model_terms, responses  # noqa: E402
+from model.noise_transient import noisy_parent  # noqa: E402
 
 UNIT = 200e-15
 CLOCK = 20e6
@@ -225,6 +226,22 @@ def test_every_point_takes_samples():
         samples = np.zeros(300)
         samples[100] = 1e-3 if point.startswith(("integrate", "hold")) else 1e-15
         assert not np.array_equal(model.run(np.zeros(300), {point: samples}), quiet), point
+
+
+# NOISE TRANSIENT
+def test_noise_sources_go_in_series_with_each_ota_input():
+    text = (ROOT / "cells" / "biquad.spice").read_text()
+    noisy = noisy_parent(text, {"xota1": 1e-4, "xota2": 2e-4})
+    lines = noisy.splitlines()
+    assert "Xota1 vdd vss xota1_gate sum1p" in noisy
+    assert any(line.startswith("Vxota1_noise xota1_gate sum1n dc 0 trrandom(2 ") for line in lines)
+    assert any(line.startswith("Vxota2_noise xota2_gate sum2n dc 0 trrandom(2 ") for line in lines)
+    assert len(lines) == len(text.splitlines()) + 2
+
+
+def test_noise_source_for_a_missing_ota_fails():
+    with pytest.raises(BlockError):
+        noisy_parent(".subckt biquad a b\n.ends\n", {"xota1": 1e-4})
 
 
 # NETLIST COUNTS
