@@ -144,9 +144,11 @@ plots: setup build
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/ota.gds doc/plots/ota_layout.png
 
 # DATASHEET
-# doc/datasheet.md from doc/datasheet.in.md and the figures of the last `make test`.
+# doc/datasheet.md from doc/datasheet.in.md, the figures of the last `make test` and the noise in range L,
+# which no row runs.
 datasheet:
-	$(PYTHON) doc/datasheet.py
+	signoff sim $(CONFIG) noise --corner $(subst $(eval) ,$(comma),$(CORNERS)) --at range_l=1 --samples 0 --out build/datasheet/noise_l
+	$(PYTHON) doc/datasheet.py --spec-low build/datasheet/noise_l/spec
 
 clean:
 	rm -rf build

@@ -6,6 +6,8 @@ import json
 import re
 import sys
 import tomllib
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,10 +132,15 @@ def rows_table(spec):
 
 
 def figures(spec, bench, corner, range_l, log_name="run.log"):
-    log = spec / bench / f"{corner}_range_l_{range_l}" / log_name
-    if not log.exists():
-        raise SystemExit(f"missing run: {log}")
-    return printed_figures(log.read_text())
+    # signoff names a folder by the row's value (0) or by the value given with --at (0.0)
+    names = [f"{corner}_range_l_{range_l}"]
+    if isinstance(range_l, int):
+        names.append(f"{corner}_range_l_{float(range_l)}")
+    for name in names:
+        log = spec / bench / name / log_name
+        if log.exists():
+            return printed_figures(log.read_text())
+    raise SystemExit(f"missing run: {spec / bench / f'{corner}_range_l_{range_l}' / log_name}")
 
 
 def ota_table(spec):
@@ -152,15 +159,43 @@ def ota_table(spec):
     return "\n".join(lines)
 
 
-def noise_table(spec):
-    lines = ["| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | "
-             "OTA input capacitance (fF) | OTA 1 and 2 density at 100 kHz (nV/√Hz) |",
-             "|---|---|---|---|---|---|---|---|"]
+NOISE_TERMS = (("ota1_integrating_uv", "OTA 1 integrating"), ("ota1_holding_uv", "OTA 1 holding"),
+               ("ota1_band_uv", "OTA 1 in band"), ("ota2_integrating_uv", "OTA 2 integrating"),
+               ("ota2_holding_uv", "OTA 2 holding"), ("ota2_band_uv", "OTA 2 in band"),
+               ("gates_uv", "Floating gates"), ("ktc_uv", "kT/C"))
+
+
+def noise_table(spec, range_l):
+    lines = ["| Corner | " + " | ".join(f"{name} (uV)" for _, name in NOISE_TERMS) +
+             " | Total (uV) | Model total (uV) | Worst model term (dB) |",
+             "|---|" + "---|" * (len(NOISE_TERMS) + 3)]
     for corner in CORNERS:
-        noise = figures(spec, "noise", corner, 0)
-        lines.append(f"| {corner} | {noise['ota1_uv']:.1f} | {noise['ota2_uv']:.1f} | {noise['gates_uv']:.1f} | "
-                     f"{noise['ktc_uv']:.1f} | {noise['input_uv']:.1f} | {noise['cp_ff']:.0f} | "
-                     f"{noise['ota1_density_nv']:.1f}, {noise['ota2_density_nv']:.1f} |")
+        noise = figures(spec, "noise", corner, range_l, "command.log")
+        terms = " | ".join(f"{noise[key]:.1f}" for key, _ in NOISE_TERMS)
+        lines.append(f"| {corner} | {terms} | {noise['input_uv']:.1f} | {noise['model_input_uv']:.1f} | "
+                     f"{noise['model_worst_db']:+.3f} |")
+    return "\n".join(lines)
+
+
+# FIGURE OF MERIT
+# P/(N fc DR), with DR the full-scale rms (800 mVpp differential) over the input-referred noise.
+FULL_SCALE_RMS = 0.4 / 2 ** 0.5
+ORDER = 2
+CORNER_HZ = {0: 1e6, 1: 250e3}
+
+
+def merit_table(spec, spec_low):
+    lines = ["| Range | Power at tt (mW) | Noise at tt (uV) | DR at tt (dB) | FOM at tt (fJ) | "
+             "Worst noise (uV) | FOM with the worst noise (fJ) |", "|---|---|---|---|---|---|---|"]
+    for range_l, name, folder in ((0, "H", spec), (1, "L", spec_low)):
+        power = figures(spec, "power", "tt", range_l)["total_mw"] * 1e-3
+        typical = figures(folder, "noise", "tt", range_l, "command.log")["input_uv"] * 1e-6
+        worst = max(figures(folder, "noise", corner, range_l, "command.log")["input_uv"]
+                    for corner in CORNERS) * 1e-6
+        merit = [power / (ORDER * CORNER_HZ[range_l] * FULL_SCALE_RMS / noise) for noise in (typical, worst)]
+        dynamic_range = 20 * np.log10(FULL_SCALE_RMS / typical)
+        lines.append(f"| {name} | {power * 1e3:.3f} | {typical * 1e6:.1f} | {dynamic_range:.1f} | "
+                     f"{merit[0] * 1e15:.0f} | {worst * 1e6:.1f} | {merit[1] * 1e15:.0f} |")
     return "\n".join(lines)
 
 
@@ -229,6 +264,8 @@ def area_figures():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=ROOT / "build" / "signoff" / "biquad" / "spec")
+    parser.add_argument("--spec-low", type=Path, default=ROOT / "build" / "datasheet" / "noise_l" / "spec",
+                        help="noise runs in range L, which no row of the main run holds")
     parser.add_argument("--template", type=Path, default=ROOT / "doc" / "datasheet.in.md")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
     arguments = parser.parse_args()
@@ -240,7 +277,9 @@ def main():
         "rows": rows_table(arguments.spec),
         "pending": pending_text(),
         "ota": ota_table(arguments.spec),
-        "noise": noise_table(arguments.spec),
+        "noise": noise_table(arguments.spec, 0),
+        "noise_low": noise_table(arguments.spec_low, 1),
+        "merit": merit_table(arguments.spec, arguments.spec_low),
         "power": power_table(arguments.spec),
         "offset": offset_text(arguments.spec),
         "model": model_table(arguments.spec),

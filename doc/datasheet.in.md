@@ -34,7 +34,7 @@ The four corners of the rows are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_h
 
 ## Specification
 
-Every row, its limit and its worst figure over the four corners and both ranges where the row has both, from `signoff run signoff/biquad.toml` (build/signoff/biquad/spec/table.md). A pending row is listed in signoff/pending with its reason.
+Every row, its limit and its worst figure over the four corners and both ranges where the row has both, from `signoff run signoff/biquad.toml` (build/signoff/biquad/spec/table.md and values.csv). Min and Max are taken over the corners and ranges that the row runs, and Typ is its tt figure (range H, then L where the row has both). Where a row has mismatch samples, their mean and sigma follow, with the number of samples. A pending row is listed in signoff/pending with its reason.
 
 {{rows}}
 
@@ -50,7 +50,7 @@ Model corner at every corner, from the model bench, and its agreement with a tra
 
 {{model}}
 
-SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate in the OTA section below.
+SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model injects the same noise samples as the noise estimate below into its charge equations, and the noise bench prints its figure for each term beside the estimate's.
 
 ![Model response with the transistor points](plots/model_response.png)
 
@@ -62,9 +62,21 @@ The OTA in its integrator feedback and load, from the same run: ota_ac (DC gain 
 
 {{ota}}
 
-Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise). The last column is the differential noise density at each OTA's summing node at 100 kHz, where the loop holds that node at the OTA's own input noise:
+## Noise
+
+Input-referred noise from 1 kHz to the corner (1 MHz in H, 250 kHz in L), from the noise bench. ngspice has no periodic noise analysis, so this is an estimate. Each OTA leaves a noise sample at the end of every half period, on its summing node while it integrates and on its output while it holds. Its variance comes from .noise of that OTA in the network that it sees in that half period, and the samples are carried through the half-cycle charge recursion of the filter's phasing to the output and referred to the input by the filter's gain. The in-band part of each OTA's density, the floating gates' own noise and kT/C of every capacitor at every switch opening are added (note on the noise estimate recursion). The model's columns come from its own charge equations with the same samples injected.
+
+Range H, from `signoff run signoff/biquad.toml`:
 
 {{noise}}
+
+Range L, from `signoff sim signoff/biquad.toml noise --at range_l=1` (make datasheet), which no row holds:
+
+{{noise_low}}
+
+Figure of merit P/(N fc DR) of the filter, with N = 2, fc = fs/20 and DR the full-scale rms (800 mVpp differential, 283 mV) over the input-referred noise above, at tt:
+
+{{merit}}
 
 ## Power
 
@@ -78,7 +90,7 @@ The drawn OTA core is {{ota_area}} um² (signoff/ota.toml, from its GDS). The re
 
 ## Offset
 
-The offset is untrimmed. {{offset}} (offset bench, extracted OTA). The stretch row asks for ±10 mV and is not met.
+The offset is untrimmed. {{offset}} (offset bench, extracted OTA). The stretch row asks for ±10 mV.
 
 ## Plots
 
