@@ -44,6 +44,16 @@ Cw_top1in sum1in vss 3f $ Cw_top1n of the parent
 Cw_v1ip v1ip vss 8f $ Cw_v1p of the parent
 Cw_v1in v1in vss 8f $ Cw_v1n of the parent
 
+* Switches that are open in phase 1 load the nodes with their junctions and overlaps.
+XM2p1i sum1ip off vcmi1i vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2n1i sum1in off vcmi1i vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5p1i sum1ip off vcmi1i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5n1i sum1in off vcmi1i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3p1i v1ip vcm off on vdd vss tgate wn=32 wp=64 l=0.15
+XS3n1i v1in vcm off on vdd vss tgate wn=32 wp=64 l=0.15
+XS7p1i v1ip vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+XS7n1i v1in vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+
 * OTA 1 HOLDING, PHASE 2
 * CA alone on the summing node. C3 samples v1 against integrator 2's summing node, taken as AC
 * ground, and CMFB 1 joins Cs.
@@ -60,6 +70,16 @@ Cw_v1hp v1hp vss 8f $ Cw_v1p of the parent
 Cw_v1hn v1hn vss 8f $ Cw_v1n of the parent
 Cw_c31hp v1hp vss 3f $ Cw_c3p of the parent
 Cw_c31hn v1hn vss 3f $ Cw_c3n of the parent
+
+* Switches that are open in phase 2 load the nodes with their junctions and overlaps.
+XM1p1h vcmi1h off sum1hp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1n1h vcmi1h off sum1hn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5p1h sum1hp off vcmi1h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5n1h sum1hn off vcmi1h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4p1h v1hp vcm off on vdd vss tgate wn=32 wp=64 l=0.15
+XS4n1h v1hn vcm off on vdd vss tgate wn=32 wp=64 l=0.15
+XS7p1h v1hp vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+XS7n1h v1hn vcm off on vdd vss tgate wn=20 wp=40 l=0.15
 
 * OTA 2 INTEGRATING, PHASE 2
 * C3 from v1, which OTA 1 holds, and C4 from the output on the summing node. C2 samples the output
@@ -86,6 +106,16 @@ Cw_out2in out2in vss 10f $ Cw_outn of the parent
 Cw_fb2ip out2ip vss 5f $ Cw_fbp of the parent
 Cw_fb2in out2in vss 5f $ Cw_fbn of the parent
 
+* Switches that are open in phase 2 load the nodes with their junctions and overlaps.
+XM4p2i sum2ip off vcmi2i vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4n2i sum2in off vcmi2i vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6p2i sum2ip off vcmi2i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6n2i sum2in off vcmi2i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6p2i out2ip vcm off on vdd vss tgate wn=54 wp=108 l=0.15
+XS6n2i out2in vcm off on vdd vss tgate wn=54 wp=108 l=0.15
+XS8p2i out2ip vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+XS8n2i out2in vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+
 * OTA 2 HOLDING, PHASE 1
 * CB alone on the summing node and the next stage on the output. CMFB 2 joins Cs.
 Xbias2h vdd vss rng pu tail2h_x vtail2h vbn2h vbp2h vcn2h vcp2h vcmfb02h vprn2h vprp2h vcmi2h bias
@@ -99,6 +129,16 @@ Cw_sum2hp sum2hp vss 50f $ Cw_sum2p of the parent
 Cw_sum2hn sum2hn vss 50f $ Cw_sum2n of the parent
 Cw_out2hp out2hp vss 10f $ Cw_outp of the parent
 Cw_out2hn out2hn vss 10f $ Cw_outn of the parent
+
+* Switches that are open in phase 1 load the nodes with their junctions and overlaps.
+XM3p2h vcmi2h off sum2hp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3n2h vcmi2h off sum2hn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6p2h sum2hp off vcmi2h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6n2h sum2hn off vcmi2h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5p2h out2hp vcm off on vdd vss tgate wn=54 wp=108 l=0.15
+XS5n2h out2hn vcm off on vdd vss tgate wn=54 wp=108 l=0.15
+XS8p2h out2hp vcm off on vdd vss tgate wn=20 wp=40 l=0.15
+XS8n2h out2hn vcm off on vdd vss tgate wn=20 wp=40 l=0.15
 
 * INPUT SOURCES
 * A source in series with each OTA's inp gives the transfer from the OTA's input to the sampled

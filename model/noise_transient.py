@@ -76,6 +76,18 @@ def white_density(estimate, network):
     return float(np.min((np.real(spectrum["onoise_spectrum"])[held] / gain[held]) ** 2))
 
 
+def run_densities(deck):
+    """The densities that a transient deck's sources were sized for."""
+    text = deck.read_text()
+    densities = []
+    for name in ("xota1", "xota2"):
+        match = re.search(rf"^V{name}_noise .* trrandom\(2 \S+ \S+ (\S+) 0\)$", text, re.MULTILINE)
+        if not match:
+            raise BlockError(f"{deck} has no source for {name}")
+        densities.append(2 * STEP * float(match.group(1)) ** 2)
+    return densities
+
+
 def simulate(folder, header, netlist, densities, clocks, seed):
     text, count = re.subn(r"^\.option seed=\S+", f".option seed={seed}", header.read_text(),
                           flags=re.MULTILINE)
@@ -202,7 +214,10 @@ def main():
     parser.add_argument("--analyse", action="store_true", help="read the last run's raw file again")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
-    densities = [white_density(arguments.estimate, network) for network in ("1i", "2i")]
+    if arguments.analyse:
+        densities = run_densities(folder / "noise_transient.sp")
+    else:
+        densities = [white_density(arguments.estimate, network) for network in ("1i", "2i")]
     island, noise, terms = white_estimate(arguments.estimate, densities)
     if not arguments.analyse:
         folder.mkdir(parents=True, exist_ok=True)
