@@ -499,11 +499,12 @@ the z-domain corner, a finite gain against the LDI formula, a known slew limit a
 
 Not checked so far, and so not claimed:
 
-- The model's noise is lower than the noise bench's estimate (about 67 uV at the output in band at tt
-  in H, against 128.8 uV input-referred from the noise bench). The model refers the summing-node noise
-  without the OTA input capacitance and shapes it by the filter, while the bench folds it flat and counts
-  the in-band white part twice. Nothing compares the two, so SNR is a model figure only.
+- The model's noise was lower than the noise bench's estimate at the last landing, because it referred
+  the summing-node noise without the OTA input capacitance and the bench counted the in-band white part
+  twice. Both now follow the half-cycle charge recursion (R7), and the noise bench prints the model's
+  figure for each term beside its own. That is the same recursion checked twice, so the independent
+  check is `make noise-transient`, which reads 1.5 dB to 2.3 dB below the estimate and is listed in
+  signoff/pending.
 - The model's settling law gives about 12 ns to 0.1% for the settle fixture by hand, against 14.8 ns
   from settle.sp at tt. The agreement at 250 kHz is insensitive to it.
-- OTA 1's noise while it holds is drawn with its integrating-phase variance, wire loads and the OTA's
-  output capacitance are left out, and SFDR reflects only the slew nonlinearity.
+- SFDR reflects only the slew nonlinearity.
