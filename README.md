@@ -54,49 +54,58 @@ gives every row with its source and the OTA's own figures at each corner.
 
 | Row | Limit | Worst figure | OTA or source | Status |
 |---|---|---|---|---|
-| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.091 dB | extracted | met |
-| filter_thd_typ | THD at most -60 dBc, tt | -97.2 dBc | extracted | met |
-| filter_gain | 250 kHz gain within ±0.5 dB | 0.094 dB, ss_cold | extracted | met |
-| filter_thd | THD at most -60 dBc | -75.4 dBc, ff_hot | extracted | met |
-| settle_h | 0.1% settling at most 20 ns, H | 19.3 ns, ss_hot | extracted | met |
-| settle_l | 0.1% settling at most 80 ns, L | 48.0 ns, ss_hot | extracted | met |
-| ota_gain | plateau gain at least 55 dB | 66.0 dB, ff_hot H | extracted | met |
-| ota_gain_mismatch | at least 55 dB in 8 samples | 69.7 dB, tt H | extracted | met |
-| pm_diff | at least 55° | 80.9°, ss_cold H | extracted | met |
-| pm_cmfb | at least 50° | 81.4°, ff_hot H | extracted | met |
+| filter_gain_typ | 250 kHz gain within ±0.5 dB, tt | 0.093 dB | extracted | met |
+| filter_thd_typ | THD at most -60 dBc, tt | -104.6 dBc | extracted | met |
+| filter_gain | 250 kHz gain within ±0.5 dB | 0.096 dB, ss_cold | extracted | met |
+| filter_thd | THD at most -60 dBc | -76.8 dBc, ff_hot | extracted | met |
+| settle_h | 0.1% settling at most 20 ns, H | 18.7 ns, ss_hot | extracted | met |
+| settle_l | 0.1% settling at most 80 ns, L | 43.8 ns, ss_hot | extracted | met |
+| ota_gain | plateau gain at least 55 dB | 69.7 dB, ff_hot H | extracted | met |
+| ota_gain_mismatch | at least 55 dB in 8 samples | 73.2 dB, tt H | extracted | met |
+| pm_diff | at least 55° | 79.3°, ss_cold H | extracted | met |
+| pm_cmfb | at least 50° | 79.9°, ff_hot H | extracted | met |
 | startup_bias | bias within 5% at most 2 us after the ramp | 0.45 us, ss_cold H | extracted | met |
-| startup_cm | output common mode within 50 mV | 35.5 mV, ff_hot L | extracted | met |
-| startup_gates | floating gates within 10 mV | 4.54 mV, ss_cold H | extracted | met |
-| noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C) | 148.9 uV, ff_hot | extracted | met |
-| power_h | at most 3.0 mW, tt, H | 2.71 mW | extracted | met |
-| power_l | at most 0.9 mW, tt, L | 0.846 mW | extracted | met |
-| model_corner_h, model_corner_l | fs/20 within 5% | 981.9 kHz (ff_hot) and 245.60 kHz (ff_hot) | model | met |
-| model_agreement | model minus transistors within ±0.3 dB | -0.0043 dB, ss_cold | model and extracted OTA | met |
+| startup_cm | output common mode within 50 mV | 32.9 mV, ff_hot L | extracted | met |
+| startup_gates | floating gates within 10 mV | 8.25 mV, ss_cold H | extracted | met |
+| noise_h | at most 150 uV, 1 kHz to 1 MHz (estimate from .noise and kT/C by the half-cycle charge recursion) | 121.2 uV, ff_hot | extracted | met |
+| power_h | at most 3.0 mW, tt, H | 2.73 mW | extracted | met |
+| power_l | at most 0.9 mW, tt, L | 0.849 mW | extracted | met |
+| model_corner_h, model_corner_l | fs/20 within 5% | 982.3 kHz (ff_hot) and 245.65 kHz (ff_hot) | model | met |
+| model_agreement | model minus transistors within ±0.3 dB | -0.0040 dB, ss_cold | model and extracted OTA | met |
 | ctrl_bench, ctrl_reset | no failed check, no unknown output | 0 failures, 0 unknown outputs | logic | met |
-| flow_setup_slow, flow_hold_slow | no negative slack, ss_n40C_1v60, 5% derate | setup 37.44 ns, hold 0.68 ns | logic | met |
-| flow_setup_fast, flow_hold_fast | no negative slack, ff_n40C_1v95, 5% derate | setup 39.13 ns, hold 0.19 ns | logic | met |
+| flow_setup_slow, flow_hold_slow | no negative slack, ss_n40C_1v60, 5% derate | setup 37.31 ns, hold 0.70 ns | logic, with the SPEF read back | met |
+| flow_setup_fast, flow_hold_fast | no negative slack, ff_n40C_1v95, 5% derate | setup 39.10 ns, hold 0.20 ns | logic, with the SPEF read back | met |
 | flow_route | no routing violation | 0 | logic | met |
-| slew_ratio (stretch) | at least 6 | 1.55, ss_hot | extracted | unmet |
-| offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 15.3 mV (band -14.0 mV to 15.3 mV), tt H | extracted | unmet |
-| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 32.8 mV, ff_hot | extracted | met |
-| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 2.51 mV, ff_hot | extracted | met |
+| slew_ratio (stretch) | at least 6 | 1.69, ss_hot | extracted | unmet |
+| offset (stretch) | within ±10 mV, 3 sigma of 12 samples | 6.38 mV (band -6.29 mV to 6.38 mV), tt H | extracted | met |
+| tone_output_dc, tone_output_dc_90 (project) | output DC within ±1 mV with the tone through power-up, at 0° and 90° | -0.39 mV and 0.24 mV, ss_hot | extracted | met |
+| range_change_cm (project) | at most 50 mV after H to L at 20 MHz | 29.0 mV, ff_hot | extracted | met |
+| range_change_gates (project) | at most 10 mV after H to L at 20 MHz | 1.38 mV, ff_hot | extracted | met |
+| flow_parasitics (project) | no loaded controller driver without parasitics | 0 | logic | met |
 | bias_start_us (project) | bias alone within 5% at most 2 us after the ramp | 0 us at every corner | schematic, no OTA | met |
 | switch_gate_channel (project) | on-state gate to channel at most 1.98 V | 1.81 V, ff_hot | schematic, no OTA | met |
-| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | schematic, no OTA | pending, three attempts |
+| switch_off_terminals (project) | off-state terminal pairs at most 1.98 V | 2.057 V, ff_hot | schematic, no OTA | pending, out of reach after three recorded attempts |
 | switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | schematic, no OTA | met |
 | switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | schematic, no OTA | met |
 
 The OTA's own configuration, signoff/ota.toml, judges the layout and holds ota_gain on the extracted
-OTA (66.0 dB at ff_hot in H, the same figure as above). It gives SIGNOFF PASS.
+OTA (69.7 dB at ff_hot in H, the same figure as above). It gives SIGNOFF PASS.
 
 The mid-rail switches take their nfet gates from two boosted lines, which is what closes the main
 figure at ss_cold (note on the boosted drive of the mid-rail switches). The floating gates are released
 by pug a count of clocks after pu, at the summing nodes' clocked operating point, and the bias lines are
-driven harder until then in range L (note on the gate release). The off-state terminal row misses at
-ff_hot on edge excursions of rail-to-rail nodes at 1.98 V, and the offset stretch row grew with the
-two-step release. Both are listed with their notes. The extracted OTA raised the input capacitance and
-with it the noise, which the shorter input pair brought back under its limit with 0.7% to spare at
-ff_hot (note on input noise on the extracted OTA).
+driven harder until then in range L (note on the gate release). While pug is high, each integrator's
+summing nodes and outputs are joined, so the release freezes no difference onto the floating gates: the
+offset stretch row is met again and a tone present through power-up leaves at most 0.39 mV of DC (note on
+the offset spread). The off-state terminal row misses at ff_hot on edge excursions of rail-to-rail nodes
+at 1.98 V and is listed with its three attempts.
+
+The noise row is the complete estimate: every OTA's sample at the end of each half period, carried
+through the half-cycle charge recursion of the filter's phasing, with the model's figure for each term
+printed beside it (note on the noise estimate recursion). A transient of the whole filter with seeded
+sources at both OTA inputs (`make noise-transient`) reads 1.5 dB to 2.3 dB below the estimate for the
+same sources, which is listed. The 0.1% step at ss_hot in H is 18.7 ns, 0.7 ns above the 18 ns that the
+plan keeps for the networks still to be drawn (note on the settling margin).
 
 ## Layout
 
@@ -140,12 +149,12 @@ and mf, because the kit's combined models scale the MIM's mismatch with mult and
 with mf.
 
 Extracted wiring on the sensitive nets, from `signoff extract signoff/ota.toml ota` (Magic, C only, the
-layout drawn for the settling sizes):
+layout drawn for the settling sizes, with XM3 at 22 fingers and XM5 at 8), summed from its merged copy:
 
 | Net | Wiring, all nets | Largest couplings |
 |---|---|---|
 | inp, inn | 337.7 fF, 342.6 fF (1.4% apart) | vss 85.5 fF and 86.4 fF (1.0% apart, mostly the Cb bottom plates), inp to inn 9.3 fF |
-| gn_outn, gn_outp | 202.0 fF, 208.4 fF | own input 105.1 fF and 108.3 fF (the top plate lines over their bottom plates), vss 35.2 fF and 36.4 fF, the other floating gate of the side 26.0 fF and 27.4 fF |
+| gn_outn, gn_outp | 201.3 fF, 206.6 fF | own input 105.1 fF and 108.3 fF (the top plate lines over their bottom plates), vss 34.0 fF and 35.0 fF, the other floating gate of the side 26.0 fF and 27.4 fF |
 | gp_outn, gp_outp | 207.0 fF, 207.8 fF | own input 109.2 fF and 109.6 fF, vss 31.6 fF and 31.7 fF, vcp 10.7 fF and 8.2 fF |
 
 Magic counts the coupling from each top plate line on met4 to its own bottom plate, because its rules
@@ -195,17 +204,24 @@ in signoff/pending, which CI prints.
 | `make mismatch` | Eight fixed-seed mismatch samples of the tone in H and of the start in L at ss_cold (outside CI) |
 | `make plots` | The tone at tt and ff_hot, the step at ss_hot, the start at ss_cold, the sizing tables and the OTA layout, drawn into doc/plots/ (outside CI) |
 | `make ctrl` | The controller's Icarus bench and reset tests alone (signoff's ctrl bench adds a check of the mapped gates in ngspice) |
-| `make datasheet` | doc/datasheet.md from its template and the figures of the last `make test` |
+| `make datasheet` | The noise bench in range L, then doc/datasheet.md from its template, those runs and the figures of the last `make test` |
+| `make noise-transient` | The whole filter at tt in range H with seeded noise at each OTA input, against the noise estimate (outside CI) |
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 961 s of wall time and 6,239 s (104 minutes) of CPU time, build, layout and
+machine (8 cores) it took 1,332 s of wall time and 8,105 s (135 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
-The longest runs were the four tones (278 s to 323 s each), the four agreement runs with their short
-transistor tones (170 s to 201 s each), the start bench in range H (145 s to 162 s each), the twelve
-offset samples (936 s together) and the eight model runs (49 s to 91 s each). The OpenROAD flow took
-78 s. On 2 cores the same CPU time would take about 52 minutes, an estimate from the CPU time and not a
-run.
+The longest runs were the eight tones, four at each tone phase (293 s to 378 s each), the four
+agreement runs with their short transistor tones (185 s to 210 s each), the start bench in range H
+(153 s to 167 s each), the twelve offset samples (about 76 s each) and the eight model runs (71 s to
+121 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
+(`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of user time for its
+three runs). On 2 cores the same CPU time would take about 68 minutes, an estimate from the CPU time and
+not a run.
+
+`make noise-transient` runs the whole filter at tt in range H for 4,800 clocks with seeded noise at
+each OTA input, outside CI (about 95 minutes of one core), and prints its in-band figure beside the
+estimate for the same sources.
 
 ## Repository
 
@@ -214,7 +230,7 @@ run.
 | layout/ | ota.py, the gdstk script of the OTA core, and merge_fingers.py, which merges the fingers of its extracted netlist |
 | cells/ | One block a file: ota, cmfb, bias, tgate, clkbuf and the parent biquad; caparrays.spice is typed out by caparrays.py; clkboost is the boosted nfet gate drive of the mid-rail switches |
 | benches/ | ngspice decks with the locked figure names, and the tone's post script |
-| model/ | The charge-domain model of both integrators, its frequency sweep and long spectrum, and the command of the model and agree benches |
+| model/ | The charge-domain model of both integrators, its frequency sweep and long spectrum, the noise estimate's charge recursion, the command of the model, agree and noise benches, and the noise transient |
 | tb/ | The controller's self-checking bench around its reference model, its reset test, and ctrl.sh, the command of the ctrl bench |
 | flow/ | run.sh, config.mk and the SDC that take the controller through the stock OpenROAD flow on sky130hd and time it at the slow and fast corners |
 | rtl/ | biquad_ctrl.sv, the power-up and range controller, and the Yosys script and typer that give the benches its XSPICE gates (build/ctrl/) |
@@ -222,5 +238,5 @@ run.
 | python/ | The raw-file reader and the gain, THD, corner and gm/ID measurements, with their tests |
 | signoff/ | The locked limits (copied from the project's lock), the configurations and the pending list |
 | review/ | The configuration of the design-review runs outside CI: the crossings and the cold mismatch rows |
-| doc/ | The design review table, the design notes (one failure each with its cause and fix) and the plots with their generator |
+| doc/ | The design review table, the design notes (one failure each with its cause and fix), the records of the attempts on a row out of reach (attempts/), the datasheet with its generator and the plots with theirs |
 | tests/ | Test inputs the project writes (cases/) and the planted faults (faults/) |
