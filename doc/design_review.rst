@@ -508,3 +508,147 @@ Not checked so far, and so not claimed:
 - The model's settling law gives about 12 ns to 0.1% for the settle fixture by hand, against 14.8 ns
   from settle.sp at tt. The agreement at 250 kHz is insensitive to it.
 - SFDR reflects only the slew nonlinearity.
+
+Review of the drawn OTA (R6 to R15)
+-----------------------------------
+
+A further round read the design with the OTA drawn, as a new user would from a clean clone, and the plan
+for drawing the rest. The runs below are on the OTA as redrawn for the settling counts (extracted, fingers
+merged) with every other block on its schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 24 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R6
+     - The kit's MIM model has no bottom-plate parasitic, while Magic extracts about 3 fF a unit, and the
+       top-plate wiring adds about 50 fF on each summing node. Drawing the networks would take settle_h
+       at ss_hot from 19.3 ns to about 20.4 ns.
+     - Blocks settle_h once drawn
+     - Every typed-out array unit carries 2.88 fF to vss and each summing node 50 fF, as labelled
+       estimates. Target at most 18 ns at ss_hot before drawing, by sizing or by the switched-MIM core.
+     - settle at every corner with the estimates (`signoff sim`), sizing attempts on scratch copies
+       (note on the settling margin)
+     - With the estimates, the landed OTA read 19.71 ns. Larger Cb (16 and 22 units), cascodes of twice
+       the width and more of the sink on the floating gates reached 17.53 ns, but a CMFB slice of 3
+       fingers fails ota_gain_mismatch (24.8 dB at tt in L). The smallest slice that holds every sample
+       is 8 fingers, and with it the redrawn OTA reads 18.70 ns at ss_hot, 17.26 ns at ss_cold, 13.94 ns
+       at tt and 10.91 ns at ff_hot. settle_h is met with 1.3 ns to spare, and the 18 ns target is
+       missed by 0.7 ns after more than three recorded attempts. The switched-MIM core is not built.
+       The new counts also raise startup_gates at ss_cold in H from 4.54 mV to 8.25 mV, still met.
+   * - R7
+     - The noise estimate listed its terms by hand, which reads about 2.5 dB high, because a hold move
+       already holds the last integrating sample and C2 samples the output on the edge that ends OTA
+       2's integration.
+     - Would spend power the budgets do not have
+     - Propagate each sample through the half-cycle charge recursion of the netlist's phasing. The model
+       injects the same samples.
+     - noise bench printing each term beside the model's (`signoff run`); `make noise-transient`
+     - The recursion is derived in the note on the noise estimate recursion and solved in model/noise.py.
+       It showed that slow noise on summing node 1 refers by (C1 + C2 + Ct)/C1, not with Cp, and that
+       OTA 2's hold sample reaches the output alone. The complete estimate on the redrawn OTA reads
+       106.3 uV at tt, 89.2 uV at ss_cold, 110.1 uV at ss_hot and 122.3 uV at ff_hot in H, and 120.7 uV
+       at ff_hot in L, and the model's terms agree within 0.044 dB. `make noise-transient` at tt in H
+       reads 1.5 dB (4,800 clocks) and 2.3 dB (2,400 clocks, second seed) below the recursion for the
+       same sources, in OTA 2's samples, cause not found. Fixed, with the transient check listed.
+   * - R8
+     - Magic's netlists give every finger its own instance, which would scale CI to 55 to 75 minutes
+       once every leaf is drawn.
+     - Blocks CI's 30-minute aim
+     - Every drawn leaf is simulated from a merged extraction that keeps every capacitor. CI time is a
+       budget row of the plan.
+     - .ci/run's printed wall and CPU time on a clean clone
+     - 1,332 s of wall time and 8,105 s (135 minutes) of CPU time on 8 cores, against 961 s and 104
+       minutes at the last landing. The tone bench now runs at two tone phases, the noise row is a
+       command bench, and one tone at tt on the redrawn OTA takes 335 s of one core. Held.
+   * - R9
+     - The noise bench left out OTA 1's noise on v1 while it holds, which C3 samples (35.1 uV folded at
+       ff_hot), so its 148.9 uV read about 151.6 uV under its own referral.
+     - Blocks noise_h
+     - The complete estimate of R7.
+     - As R7
+     - OTA 1's hold sample is now a term of its own (22.9 uV at tt, 27.0 uV at ff_hot in H). noise_h
+       reads 122.3 uV at ff_hot against 150 uV, inside the 142.5 uV target. Fixed.
+   * - R10
+     - model/measure.py divided an rms-squared record by 2 again, so a 100 uV white record read
+       21.9 uV, and its test accepted 10 uV to 1000 uV.
+     - Degrades the model's noise and SNR figures
+     - Normalisation fixed and tested with known answers.
+     - python/tests (pytest in `make test`)
+     - The second division is removed. A white record of known rms reads within 2% and a record of
+       twice the rms reads twice as much (python/tests/test_model.py). The old code read 22.5 uV where
+       31.6 uV is right. Fixed.
+   * - R11
+     - flow/run.sh extracted parasitics but never wrote and read SPEF, so OpenSTA reported 59
+       unannotated drivers and timed the controller with no wire load.
+     - Untrue figure, no slack changes sign
+     - SPEF written and read back at each corner. The project row flow_parasitics fails on any loaded
+       driver left without parasitics.
+     - flow bench (`signoff sim signoff/biquad.toml flow`)
+     - 0 unannotated drivers at both corners (2 drivers without a load, an unused half-adder sum and a
+       clock-tree dummy, are counted apart). Slacks 37.31 ns and 0.70 ns at the slow corner, 39.10 ns
+       and 0.20 ns at the fast one, against 37.44, 0.68, 39.13 and 0.19 ns with no wires. clk carries
+       about 3 fF of wire. Fixed.
+   * - R12
+     - inp carried 180.0 fF and inn 170.5 fF (62.7 fF and 45.8 fF to vss), Cb1 and Cb3 sat 1.88 um
+       apart in centroid, dummy gates sat on outp, outn, foldn and foldp, and the bias and pug ports
+       lay inside floating-gate metal.
+     - Degrades offset and common-mode rejection, blocks the parent's routing
+     - Redrawn: a four-quadrant Cb array with the right half mirroring the left and the inputs swapped,
+       each Cb about the array centre, every dummy on its rail, the bias ports on met2 to the left edge
+       and every port trunk to the top edge. The counts are read from cells/ota.spice.
+     - `signoff run signoff/ota.toml` and its extraction; offset samples
+     - SIGNOFF PASS. inp 337.7 fF and inn 342.6 fF in all (1.4% apart), 85.5 fF and 86.4 fF to vss
+       (1.0%), inp to inn 9.3 fF; all four Cb centroids at the array centre. The layout fault now types
+       the inn drain of the pair as foldn and fails LVS. Fixed.
+   * - R13
+     - The kit's MIM model was read as scaling its mismatch with mf, so each Cb written with m and mult
+       would draw a single unit's mismatch.
+     - Would overstate the offset and gain spread
+     - The kit has two model sets. The combined models that signoff loads scale with mult, as the cells
+       were written, and only the ngspice model set reads mf. Every multi-unit MIM in the cells, the
+       merged extraction and the bench fixtures now carries m, mult and mf of the same count, which is
+       right under both.
+     - python/tests/test_mim_spread.py (16 units against 16 separate instances, 100 copies, both model
+       sets); ota_gain_mismatch and offset samples
+     - Relative sigma of 16 units 0.116% against 0.107% for 16 separate units (combined) and 0.069%
+       against 0.074% (ngspice). ota_gain_mismatch 73.2 dB to 75.6 dB at tt. The finding held for the
+       bench fixtures only, whose MIMs had m alone. Fixed.
+   * - R14
+     - Behavioural sources scaled pu, pug and rng with the ramping supply in the start bench, and the
+       other filter benches drove the IP from ideal bridge outputs.
+     - An ideal source drives an IP block
+     - The controller's outputs leave the bridges through the kit's sky130_fd_sc_hd__buf_2 on the
+       filter's supply in every filter bench. Bpu, Bpug and Brng are gone, the start bench's reference
+       mode is gated in XSPICE ahead of those cells, and the bias start bench drives rng and pug through
+       buf_2 and the filter's clkbuf.
+     - start at every corner in both ranges, bias_start (`signoff run`)
+     - `signoff run`: bias_us at most 0.45 us (ss_cold, H), cm_error_mv at most 32.9 mV (ff_hot, L),
+       gate_error_mv at most 8.25 mV (ss_cold, H), with the difference hold and the redrawn OTA. The
+       per-clock mean of the common-mode error, now printed beside its peak, is 0.07 mV to 15.8 mV. The
+       bias start bench gives bias_us 0 at every corner in both ranges, and the start-up fault still
+       fails it. The phases and vcm of the start bench remain sources that follow the supply, as the
+       stimulus of the pins. Fixed.
+   * - R15
+     - The floating gates froze the summing-node difference that the signal leaves when pug falls, so a
+       full-scale 250 kHz tone through power-up left -5.66 mV of DC on the output at 0° and +2.46 mV at
+       90° (tt, H).
+     - Degrades offset at every power-up and range change with a signal present
+     - While pug is high, XM7 and XM8 join each integrator's summing nodes and XS9 and XS10 its outputs,
+       so no difference is frozen onto the gates. The summing-node shorts are 10 um wide, because at
+       1 um the last clock's input charge was still being shared at the release.
+     - tone bench printing output_dc_mv, project row tone_output_dc of ±1 mV at every corner with the
+       tone at 0° and 90° (`signoff run`); offset samples; `make mismatch`
+     - tone_output_dc -0.39 mV to -0.09 mV and tone_output_dc_90 0.04 mV to 0.24 mV over the four
+       corners (`signoff run`). With 1 um summing-node shorts the tone at tt had read -1.68 mV and +1.21 mV
+       (note on the offset spread). The offset stretch row is met again, -6.29 mV to 6.38 mV at 3 sigma
+       of 12 samples. `make mismatch` with the hold: the tone at ss_cold in 8 samples gives 0.0935 dB
+       to 0.0976 dB and at worst -80.3 dBc. The start in L at ss_cold gives gate_error_mv 2.5 mV to
+       11.7 mV (one sample above 10 mV, one with no reference point), which stays in signoff/pending.
+       Adopted.

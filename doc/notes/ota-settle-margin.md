@@ -48,3 +48,7 @@ Sizing alone leaves 0.54 ns above the target at ss_hot. The route the plan keeps
 ## On the redrawn OTA
 
 The OTA was redrawn for these counts (README, Layout). With XM3 at 22 and XM5 at 8 on its extraction, `signoff sim signoff/biquad.toml settle --corner ss_hot,tt,ss_cold,ff_hot -j 2` gave 18.70 ns at ss_hot (tau 2.15 ns, 3.87 ns outside), 13.94 ns at tt, 17.26 ns at ss_cold and 10.91 ns at ff_hot in range H, and 43.8 ns at worst in L. The drawn Cb arrays and their wiring cost 0.16 ns against run g, which carried 109 fF per input as their estimate. `signoff sim signoff/biquad.toml ota_ac --corner tt --samples 8 --at range_l=0,1` on the same extraction gave 73.2 dB to 75.6 dB over the 16 samples. The drawing with XM3 at 27 and XM5 at 3 had read 17.90 ns at ss_hot, with 4 of 16 samples under 55 dB at tt (note on the CMFB slice).
+
+## Start-up gates at ss_cold
+
+startup_gates at ss_cold in range H reads 8.25 mV on the redrawn OTA (`signoff run signoff/biquad.toml`), against 4.54 mV at the last landing, and the per-clock mean of the output common mode sits 15.8 mV from 0.9 V at the read. A scratch copy without the summing-node and output hold gave 8.31 mV and 16.0 mV (`signoff sim signoff/biquad.toml start --corner ss_cold --at range_l=0`), so the rise comes with the new counts, not with the hold. The row is met with 1.75 mV to spare. Which of the counts moves it (the smaller CMFB slice, the wider cascodes or the larger Cb) was not run.
