@@ -134,7 +134,7 @@ plots: setup build
 	signoff sim $(CONFIG) tone --corner tt,ff_hot --at range_l=0 --samples 0 --out build/plots
 	signoff sim $(CONFIG) settle --corner ss_hot --at range_l=0 --samples 0 --out build/plots/settle
 	signoff sim $(CONFIG) start --corner ss_cold --at range_l=0 --samples 0 --out build/plots/start
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0,1 --samples 0 --out build/plots/model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/plots/model
 	signoff sim $(CONFIG) agree --corner tt,ss_cold,ss_hot,ff_hot --at range_l=0 --samples 0 --out build/plots/agree
 	$(PYTHON) doc/plots/draw.py --tone tt $(PLOTS)/tone/tt_range_l_0.0/tone.raw \
 		--tone ff_hot $(PLOTS)/tone/ff_hot_range_l_0.0/tone.raw \

@@ -105,6 +105,21 @@ def spread(values):
     return least, typical_text, greatest, sampled
 
 
+def sample_spread(spec, row):
+    bench, name = row["figure"].split(".")
+    samples = []
+    for folder in sorted((spec / bench).glob("*_sample_*")):
+        log = folder / "run.log"
+        if not log.exists():
+            raise SystemExit(f"missing run: {log}")
+        samples.append(printed_figures(log.read_text())[name])
+    if len(samples) < 2:
+        raise SystemExit(f"{row['name']}: fewer than two samples in {spec / bench}")
+    mean = sum(samples) / len(samples)
+    sigma = (sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)) ** 0.5
+    return f"{number(mean)}, {number(sigma)} ({len(samples)})"
+
+
 def rows_table(spec):
     table = load_table(spec)
     values = load_values(spec)
@@ -126,6 +141,9 @@ def rows_table(spec):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         limit = f"{found['limit']} {found['unit']}".strip()
         least, typical, greatest, sampled = spread(values.get(row["name"], []))
+        if row.get("statistic"):
+            # values.csv holds the band of such a row, so the samples come from their runs
+            sampled = sample_spread(spec, row)
         lines.append(f"| {name} | {limit} | {least} | {typical} | {greatest} | {sampled} | {worst} | "
                      f"{found['where']} | {source(bench)} | {status} |")
     return "\n".join(lines)
@@ -255,7 +273,7 @@ def area_figures():
             units[name] = 0
         elif line.startswith("XU") and name:
             units[name] += 1
-    instances = re.findall(r"^X\S+ \S+ \S+ (cap_\w+)", (ROOT / "cells" / "biquad.spice").read_text(), re.MULTILINE)
+    instances = re.findall(r"^X\S+ \S+ \S+ \S+ (cap_\w+)", (ROOT / "cells" / "biquad.spice").read_text(), re.MULTILINE)
     if not instances:
         raise SystemExit("no capacitor arrays found in cells/biquad.spice")
     return area, sum(units[instance] for instance in instances)

@@ -114,13 +114,21 @@ def start_plot(raw_path, out, corner):
     plt.close(figure)
 
 
+def run_folder(runs, corner, range_l):
+    """A run's folder, named by the row's range (0) or by the range given with --at (0.0)."""
+    for name in (f"{corner}_range_l_{range_l}", f"{corner}_range_l_{range_l}.0"):
+        if (runs / name).is_dir():
+            return runs / name
+    raise SystemExit(f"missing run: {runs / f'{corner}_range_l_{range_l}'}")
+
+
 def model_plots(model_runs, agree_runs, out):
     """Model magnitude response at every corner in both ranges with the transistor tone on it,
     and the model's long spectrum at tt in range H."""
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.8), sharey=True)
     for axis, (range_l, name) in zip(axes, ((0, "H, 20 MHz"), (1, "L, 5 MHz"))):
         for index, corner in enumerate(CORNERS):
-            folder = model_runs / f"{corner}_range_l_{range_l}.0"
+            folder = run_folder(model_runs, corner, range_l)
             response = np.loadtxt(folder / "response.csv", delimiter=",", skiprows=1)
             dc_gain = printed_figures((folder / "command.log").read_text())["dc_gain_db"]
             axis.semilogx(response[:, 0] / 1e3, response[:, 1] + dc_gain, color=f"C{index}", label=corner)
@@ -140,7 +148,7 @@ def model_plots(model_runs, agree_runs, out):
     figure.savefig(out / "model_response.png", dpi=90)
     plt.close(figure)
 
-    folder = model_runs / "tt_range_l_0.0"
+    folder = run_folder(model_runs, "tt", 0)
     spectrum = np.loadtxt(folder / "spectrum.csv", delimiter=",", skiprows=1)
     figures = printed_figures((folder / "command.log").read_text())
     figure, axis = plt.subplots(figsize=(6.4, 3.6))

@@ -34,52 +34,56 @@ The four corners of the rows are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_h
 
 ## Specification
 
-Every row, its limit and its worst figure over the four corners and both ranges where the row has both, from `signoff run signoff/biquad.toml` (build/signoff/biquad/spec/table.md). A pending row is listed in signoff/pending with its reason.
+Every row, its limit and its worst figure over the four corners and both ranges where the row has both, from `signoff run signoff/biquad.toml` (build/signoff/biquad/spec/table.md and values.csv). Min and Max are taken over the corners and ranges that the row runs, and Typ is its tt figure (range H, then L where the row has both). Where a row has mismatch samples, their mean and sigma follow, with the number of samples. A pending row is listed in signoff/pending with its reason.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| filter_gain_typ | at least -0.5, at most 0.5 dB | 0.0906 dB | tt range_l=0 | extracted OTA | met |
-| filter_thd_typ | at most -60 dBc | -97.17 dBc | tt range_l=0 | extracted OTA | met |
-| filter_gain | at least -0.5, at most 0.5 dB | 0.0939 dB | ss_cold range_l=0 | extracted OTA | met |
-| filter_thd | at most -60 dBc | -75.43 dBc | ff_hot range_l=0 | extracted OTA | met |
-| settle_h | at most 20 ns | 19.323 ns | ss_hot range_l=0 | extracted OTA | met |
-| settle_l | at most 80 ns | 48.034 ns | ss_hot range_l=1 | extracted OTA | met |
-| ota_gain | at least 55 dB | 65.98 dB | ff_hot range_l=0 | extracted OTA | met |
-| ota_gain_mismatch | at least 55 dB | 69.707 dB | tt range_l=0 sample 5 | extracted OTA | met |
-| pm_diff | at least 55 deg | 80.913 deg | ss_cold range_l=0 | extracted OTA | met |
-| pm_cmfb | at least 50 deg | 81.433 deg | ff_hot range_l=0 | extracted OTA | met |
-| startup_bias | at most 2 us | 0.45126 us | ss_cold range_l=0 | extracted OTA | met |
-| startup_cm | at most 50 mV | 35.532 mV | ff_hot range_l=1 | extracted OTA | met |
-| startup_gates | at most 10 mV | 4.5391 mV | ss_cold range_l=0 | extracted OTA | met |
-| noise_h | at most 150 uV | 148.92 uV | ff_hot range_l=0 | extracted OTA | met |
-| power_h | at most 3 mW | 2.7105 mW | tt range_l=0 | extracted OTA | met |
-| power_l | at most 0.9 mW | 0.84647 mW | tt range_l=1 | extracted OTA | met |
-| model_corner_h | at least 950, at most 1050 kHz | 981.93 kHz | ff_hot range_l=0 | model | met |
-| model_corner_l | at least 237.5, at most 262.5 kHz | 245.6 kHz | ff_hot range_l=1 | model | met |
-| model_agreement | at least -0.3, at most 0.3 dB | -0.0043 dB | ss_cold range_l=0 | model and extracted OTA | met |
-| ctrl_bench | at most 0 | 0 | tt | logic | met |
-| ctrl_reset | at most 0 | 0 | tt | logic | met |
-| flow_setup_slow | at least 0 ns | 37.442 ns | tt | logic | met |
-| flow_hold_slow | at least 0 ns | 0.6803 ns | tt | logic | met |
-| flow_setup_fast | at least 0 ns | 39.129 ns | tt | logic | met |
-| flow_hold_fast | at least 0 ns | 0.1933 ns | tt | logic | met |
-| flow_route | at most 0 | 0 | tt | logic | met |
-| slew_ratio (stretch) | at least 6 | 1.5541 | ss_hot range_l=0 | extracted OTA | unmet (stretch) |
-| offset (stretch) | at least -10, at most 10 mV | 15.306 mV | tt range_l=0, 3sigma of 12 samples | extracted OTA | unmet (stretch) |
-| range_change_cm | at most 50 mV | 32.764 mV | ff_hot range_l=0 | extracted OTA | met |
-| range_change_gates | at most 10 mV | 2.5084 mV | ff_hot range_l=0 | extracted OTA | met |
-| switch_gate_channel | at most 1.98 V | 1.8138 V | ff_hot range_l=0 | schematic | met |
-| switch_off_terminals | at most 1.98 V | 2.0573 V | ff_hot range_l=0 | schematic | pending |
-| switch_junction_forward | at most 0.3 V | 0.1475 V | ff_hot range_l=0 | schematic | met |
-| switch_nonoverlap | at least 0 ns | 0.81572 ns | ss_cold range_l=0 | schematic | met |
-| bias_start_us | at most 2 us | 0 us | tt range_l=0 | schematic | met |
+| Row | Limit | Min | Typ | Max | Mean, sigma (samples) | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| filter_gain_typ | at least -0.5, at most 0.5 dB | 0.0928 | 0.0928 | 0.0928 |  | 0.0928 dB | tt range_l=0 | extracted OTA | met |
+| filter_thd_typ | at most -60 dBc | -104.5 | -104.5 | -104.5 |  | -104.55 dBc | tt range_l=0 | extracted OTA | met |
+| filter_gain | at least -0.5, at most 0.5 dB | 0.0889 | 0.0928 | 0.0955 |  | 0.0955 dB | ss_cold range_l=0 | extracted OTA | met |
+| filter_thd | at most -60 dBc | -104.5 | -104.5 | -76.75 |  | -76.75 dBc | ff_hot range_l=0 | extracted OTA | met |
+| settle_h | at most 20 ns | 10.91 | 13.94 | 18.7 |  | 18.704 ns | ss_hot range_l=0 | extracted OTA | met |
+| settle_l | at most 80 ns | 23.64 | 25.56 | 43.81 |  | 43.811 ns | ss_hot range_l=1 | extracted OTA | met |
+| ota_gain | at least 55 dB | 69.72 | 73.32 / 75.13 | 75.8 |  | 69.716 dB | ff_hot range_l=0 | extracted OTA | met |
+| ota_gain_mismatch | at least 55 dB | 73.24 |  | 75.57 | 74.38, 0.9686 (16) | 73.237 dB | tt range_l=0 sample 6 | extracted OTA | met |
+| pm_diff | at least 55 deg | 79.31 | 79.99 / 80.47 | 81.25 |  | 79.312 deg | ss_cold range_l=0 | extracted OTA | met |
+| pm_cmfb | at least 50 deg | 79.88 | 79.98 / 79.97 | 80.8 |  | 79.876 deg | ff_hot range_l=0 | extracted OTA | met |
+| startup_bias | at most 2 us | 0 | 0.3868 / 0 | 0.4512 |  | 0.4512 us | ss_cold range_l=0 | extracted OTA | met |
+| startup_cm | at most 50 mV | 18.33 | 18.33 / 26.87 | 32.94 |  | 32.942 mV | ff_hot range_l=1 | extracted OTA | met |
+| startup_gates | at most 10 mV | 0.9161 | 2.03 / 0.9161 | 8.246 |  | 8.2465 mV | ss_cold range_l=0 | extracted OTA | met |
+| noise_h | at most 150 uV | 88.54 | 105.4 | 121.2 |  | 121.24 uV | ff_hot range_l=0 | extracted OTA | met |
+| power_h | at most 3 mW | 2.725 | 2.725 | 2.725 |  | 2.7253 mW | tt range_l=0 | extracted OTA | met |
+| power_l | at most 0.9 mW | 0.8495 | 0.8495 | 0.8495 |  | 0.84946 mW | tt range_l=1 | extracted OTA | met |
+| model_corner_h | at least 950, at most 1050 kHz | 982.3 | 982.6 | 982.7 |  | 982.31 kHz | ff_hot range_l=0 | model | met |
+| model_corner_l | at least 237.5, at most 262.5 kHz | 245.7 | 245.7 | 245.7 |  | 245.65 kHz | ff_hot range_l=1 | model | met |
+| model_agreement | at least -0.3, at most 0.3 dB | -0.004 | -0.0023 | -0.0004 |  | -0.004 dB | ss_cold range_l=0 | model and extracted OTA | met |
+| ctrl_bench | at most 0 | 0 |  | 0 |  | 0 | tt | logic | met |
+| ctrl_reset | at most 0 | 0 |  | 0 |  | 0 | tt | logic | met |
+| flow_setup_slow | at least 0 ns | 37.31 |  | 37.31 |  | 37.313 ns | tt | logic | met |
+| flow_hold_slow | at least 0 ns | 0.6994 |  | 0.6994 |  | 0.6994 ns | tt | logic | met |
+| flow_setup_fast | at least 0 ns | 39.1 |  | 39.1 |  | 39.095 ns | tt | logic | met |
+| flow_hold_fast | at least 0 ns | 0.1992 |  | 0.1992 |  | 0.1992 ns | tt | logic | met |
+| flow_route | at most 0 | 0 |  | 0 |  | 0 | tt | logic | met |
+| slew_ratio (stretch) | at least 6 | 1.688 | 2.13 | 2.518 |  | 1.6882 | ss_hot range_l=0 | extracted OTA | unmet (stretch) |
+| offset (stretch) | at least -10, at most 10 mV | -6.295 |  | 6.381 | 0.04309, 2.113 (12) | 6.3807 mV | tt range_l=0, 3sigma of 12 samples | extracted OTA | met |
+| tone_output_dc | at least -1, at most 1 mV | -0.3914 | -0.0876 | -0.0876 |  | -0.3914 mV | ss_hot range_l=0 | extracted OTA | met |
+| tone_output_dc_90 | at least -1, at most 1 mV | 0.0402 | 0.0402 | 0.2408 |  | 0.2408 mV | ss_hot phase=90 range_l=0 | extracted OTA | met |
+| range_change_cm | at most 50 mV | 20.82 | 25.12 | 28.98 |  | 28.983 mV | ff_hot range_l=0 | extracted OTA | met |
+| range_change_gates | at most 10 mV | 0.6164 | 1.168 | 1.379 |  | 1.3792 mV | ff_hot range_l=0 | extracted OTA | met |
+| flow_parasitics | at most 0 | 0 |  | 0 |  | 0 | tt | logic | met |
+| switch_gate_channel | at most 1.98 V | 1.463 | 1.651 | 1.813 |  | 1.8132 V | ff_hot range_l=0 | schematic | met |
+| switch_off_terminals | at most 1.98 V | 1.73 | 1.882 | 2.057 |  | 2.0573 V | ff_hot range_l=0 | schematic | pending |
+| switch_junction_forward | at most 0.3 V | 0.1073 | 0.1073 | 0.1478 |  | 0.14782 V | ff_hot range_l=0 | schematic | met |
+| switch_nonoverlap | at least 0 ns | 0.8159 | 0.8874 | 0.9082 |  | 0.81589 ns | ss_cold range_l=0 | schematic | met |
+| bias_start_us | at most 2 us | 0 | 0 / 0 | 0 |  | 0 us | tt range_l=0 | schematic | met |
 
 What is not met stands in signoff/pending, which CI prints. Each row there has at least three recorded attempts and its best figure in the note that it names. The start under mismatch is a review run outside CI.
 
 - biquad:spec:switch_off_terminals: ff_hot: 2.057 V against 1.98 V as built (schematic, no OTA in the bench), 2.058 V and 2.047 V at the crossings ff_hot_high_rc and ff_cold; three recorded attempts (as built, wider holders 2.048 V, wider holders with stronger buffers 2.143 V) leave it unmet, because at 1.98 V any rail-to-rail node that an edge kicks a few millivolts past a rail breaks it, down to 2.006 V from the phase buffers alone (note on the boosted drive)
-- slew_ratio: stretch row, unmet: 1.55 (ss_hot) to 2.25 (ss_cold) against 6 in H (extracted OTA); five recorded attempts on larger Cb, more of the sink on the floating gates and wider cascodes reach 2.27 (tt) and 1.77 (ss_hot) at best; 6 needs about 2.2 mA per side at tt, 11 to 15 times the quiescent current of the driven devices, which the power budget in H does not allow (note on the slew ratio)
-- offset: stretch row, unmet as built: 3 sigma band -14.0 mV to 15.3 mV against 10 mV at tt in H (extracted OTA); probe runs confirm that the gates, held on their lines until pug falls, take up none of the summing-node offset; three recorded attempts, best -5.5 mV to 6.0 mV with summing-node shorts and output gates while pug is high, which leaves the start gate error under mismatch as it was but is not yet run at ss_hot and ff_hot or through tone, settle, noise and power, so it is not in the cells (note on the offset spread)
-- start_mismatch: make mismatch with the extracted OTA, start at ss_cold in L, reference from the device's own bias: gate_error_mv 3.6 mV to 11.4 mV against 10 mV, 3 of 8 samples above; mostly the step of vbn or vbp when the range-L line drive lets go at pug (note on the start gate mismatch); three recorded attempts reach 7.9 mV (line drive released with pu) and 5.1 mV, but each puts a sample's cm_error_mv above 50 mV or leaves a sample with no reference, so none is adopted
+- slew_ratio: stretch row, unmet: 1.69 (ss_hot) to 2.52 (ss_cold) against 6 in H on the OTA redrawn with larger Cb and wider cascodes (extracted); five recorded attempts reach 2.27 (tt) and 1.77 (ss_hot) at best; 6 needs about 2.2 mA per side at tt, 11 to 15 times the quiescent current of the driven devices, which the power budget in H does not allow (note on the slew ratio)
+- start_mismatch: make mismatch with the extracted OTA, start at ss_cold in L, reference from the device's own bias, with the summing-node and output hold while pug is high: gate_error_mv 2.5 mV to 11.7 mV against 10 mV, sample 7 above (11.7 mV), and sample 3 prints no figure because the reference operating point of its bias settles on the zero-current state (reference_nr_v -7e-6 V); cm_error_mv 18.5 mV to 31.1 mV; earlier three recorded attempts reached 7.9 mV and 5.1 mV but each put a sample's cm_error_mv above 50 mV or left a sample with no reference (note on the start gate mismatch)
+- fourth_order: the fourth-order version with a bootstrapped input sampler, which the specification puts after this filter; planned after the macro in its own review
+- noise_transient: make noise-transient, tt in H, extracted OTA: the whole filter with seeded white sources at both OTA inputs reads 39.8 uV (4,800 clocks) and 36.2 uV (2,400 clocks, second seed) in band against 47.1 uV from the estimate's recursion for the same sources, 1.5 dB and 2.3 dB below it against 1 dB; the shortfall is in OTA 2's samples, mostly its hold sample, and its cause is not found; the estimate is the higher figure and stays the row's figure (note on the noise estimate recursion)
 
 ## Model
 
@@ -89,12 +93,12 @@ Model corner at every corner, from the model bench, and its agreement with a tra
 
 | Corner | Corner H (kHz) | Corner L (kHz) | Model minus transistors at 250 kHz, H (dB) | SNR to fs/20, H (dB) | SFDR, H (dB) | Transistor time over model time |
 |---|---|---|---|---|---|---|
-| tt | 982.3 | 245.62 | -0.0025 | 69.6 | 90.3 | 4999 |
-| ss_cold | 982.5 | 245.63 | -0.0043 | 71.3 | 91.9 | 5482 |
-| ss_hot | 982.2 | 245.62 | -0.0015 | 69.3 | 89.9 | 4855 |
-| ff_hot | 981.9 | 245.60 | -0.0003 | 68.3 | 89.0 | 4538 |
+| tt | 982.6 | 245.66 | -0.0023 | 69.4 | 88.9 | 5023 |
+| ss_cold | 982.7 | 245.67 | -0.0040 | 70.9 | 89.4 | 5516 |
+| ss_hot | 982.5 | 245.66 | -0.0019 | 69.1 | 88.6 | 4918 |
+| ff_hot | 982.3 | 245.65 | -0.0004 | 68.1 | 88.6 | 4912 |
 
-SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model refers the summing-node noise to the input without the OTA input capacitance and shapes it by the filter, so its noise is lower than the noise bench's estimate in the OTA section below.
+SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model injects the same noise samples as the noise estimate below into its charge equations, and the noise bench prints its figure for each term beside the estimate's.
 
 ![Model response with the transistor points](plots/model_response.png)
 
@@ -106,23 +110,43 @@ The OTA in its integrator feedback and load, from the same run: ota_ac (DC gain 
 
 | Corner | Range | DC gain (dB) | Loop crossover (MHz) | pm_diff (°) | pm_cmfb (°) | Slew (V/us) | Settling tau (ns) | 0.1% settling (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | H | 69.8 | 139 | 81.4 | 81.6 | 131 | 1.71 | 14.8 |
-| tt | L | 71.9 | 47 | 82.5 | 82.1 |  | 4.53 | 35.9 |
-| ss_cold | H | 72.2 | 117 | 80.9 | 82.3 | 102 | 2.12 | 18.6 |
-| ss_cold | L | 72.6 | 38 | 81.9 | 82.7 |  | 5.16 | 44.9 |
-| ss_hot | H | 68.2 | 113 | 81.5 | 82.3 | 98 | 2.18 | 19.3 |
-| ss_hot | L | 71.6 | 38 | 83.0 | 82.6 |  | 5.82 | 48.0 |
-| ff_hot | H | 66.0 | 170 | 80.9 | 81.4 | 162 | 1.31 | 11.6 |
-| ff_hot | L | 70.8 | 60 | 81.9 | 82.1 |  | 3.49 | 28.1 |
+| tt | H | 73.3 | 145 | 80.0 | 80.0 | 144 | 1.65 | 13.9 |
+| tt | L | 75.1 | 48 | 80.5 | 80.0 |  | 1.04 | 25.6 |
+| ss_cold | H | 75.6 | 121 | 79.3 | 80.4 | 114 | 2.05 | 17.3 |
+| ss_cold | L | 75.8 | 39 | 79.7 | 80.3 |  | 0.54 | 31.1 |
+| ss_hot | H | 71.7 | 117 | 80.3 | 80.8 | 107 | 2.15 | 18.7 |
+| ss_hot | L | 74.7 | 39 | 81.2 | 80.8 |  | 5.69 | 43.8 |
+| ff_hot | H | 69.7 | 176 | 79.7 | 79.9 | 170 | 1.19 | 10.9 |
+| ff_hot | L | 74.1 | 62 | 80.0 | 79.9 |  | 2.73 | 23.6 |
 
-Noise in range H from 1 kHz to 1 MHz, referred to the filter input, from the noise bench (.noise density of each OTA in its network, folded over its closed-loop bandwidth, plus kT/C and the floating gates' own noise). The last column is the differential noise density at each OTA's summing node at 100 kHz, where the loop holds that node at the OTA's own input noise:
+## Noise
 
-| Corner | OTA 1 (uV) | OTA 2 (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | OTA input capacitance (fF) | OTA 1 and 2 density at 100 kHz (nV/√Hz) |
-|---|---|---|---|---|---|---|---|
-| tt | 82.8 | 64.8 | 5.8 | 74.2 | 128.8 | 925 | 20.9, 20.9 |
-| ss_cold | 69.5 | 56.4 | 4.3 | 61.4 | 108.6 | 944 | 19.8, 19.8 |
-| ss_hot | 82.5 | 65.6 | 4.2 | 76.1 | 130.0 | 904 | 21.5, 21.5 |
-| ff_hot | 96.4 | 72.7 | 8.5 | 86.8 | 148.9 | 917 | 21.3, 21.3 |
+Input-referred noise from 1 kHz to the corner (1 MHz in H, 250 kHz in L), from the noise bench. ngspice has no periodic noise analysis, so this is an estimate. Each OTA leaves a noise sample at the end of every half period, on its summing node while it integrates and on its output while it holds. Its variance comes from .noise of that OTA in the network that it sees in that half period, and the samples are carried through the half-cycle charge recursion of the filter's phasing to the output and referred to the input by the filter's gain. The in-band part of each OTA's density, the floating gates' own noise and kT/C of every capacitor at every switch opening are added (note on the noise estimate recursion). The model's columns come from its own charge equations with the same samples injected.
+
+Range H, from `signoff run signoff/biquad.toml`:
+
+| Corner | OTA 1 integrating (uV) | OTA 1 holding (uV) | OTA 1 in band (uV) | OTA 2 integrating (uV) | OTA 2 holding (uV) | OTA 2 in band (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | Model total (uV) | Worst model term (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 41.6 | 22.9 | 32.3 | 23.6 | 34.3 | 17.5 | 2.5 | 75.9 | 105.4 | 105.4 | +0.044 |
+| ss_cold | 33.9 | 18.5 | 30.6 | 19.2 | 28.7 | 16.5 | 1.9 | 62.8 | 88.5 | 88.5 | +0.044 |
+| ss_hot | 43.5 | 23.7 | 33.5 | 24.5 | 36.6 | 18.3 | 1.9 | 77.8 | 109.1 | 109.1 | +0.044 |
+| ff_hot | 48.5 | 27.1 | 33.1 | 27.6 | 39.2 | 18.0 | 3.7 | 88.8 | 121.2 | 121.2 | +0.044 |
+
+Range L, from `signoff sim signoff/biquad.toml noise --at range_l=1` (make datasheet), which no row holds:
+
+| Corner | OTA 1 integrating (uV) | OTA 1 holding (uV) | OTA 1 in band (uV) | OTA 2 integrating (uV) | OTA 2 holding (uV) | OTA 2 in band (uV) | Floating gates (uV) | kT/C (uV) | Total (uV) | Model total (uV) | Worst model term (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 39.8 | 21.7 | 29.9 | 22.6 | 32.2 | 17.0 | 2.6 | 75.9 | 102.7 | 102.7 | +0.003 |
+| ss_cold | 31.7 | 17.2 | 28.6 | 18.1 | 26.4 | 16.2 | 2.0 | 62.7 | 85.7 | 85.7 | +0.003 |
+| ss_hot | 41.7 | 22.4 | 31.0 | 23.6 | 34.4 | 17.7 | 2.0 | 77.8 | 106.3 | 106.3 | +0.003 |
+| ff_hot | 47.3 | 26.0 | 30.4 | 26.9 | 37.5 | 17.3 | 3.8 | 88.7 | 119.0 | 119.0 | +0.003 |
+
+Figure of merit P/(N fc DR) of the filter, with N = 2, fc = fs/20 and DR the full-scale rms (800 mVpp differential, 283 mV) over the input-referred noise above, at tt:
+
+| Range | Power at tt (mW) | Noise at tt (uV) | DR at tt (dB) | FOM at tt (fJ) | Worst noise (uV) | FOM with the worst noise (fJ) |
+|---|---|---|---|---|---|---|
+| H | 2.725 | 105.4 | 68.6 | 508 | 121.2 | 584 |
+| L | 0.849 | 102.7 | 68.8 | 617 | 119.0 | 715 |
 
 ## Power
 
@@ -130,20 +154,20 @@ At tt, averaged over settled clock cycles, from the power bench:
 
 | Block | Range H (mW) | Range L (mW) |
 |---|---|---|
-| OTA 1 | 1.036 | 0.260 |
-| OTA 2 | 1.046 | 0.264 |
+| OTA 1 | 1.044 | 0.262 |
+| OTA 2 | 1.052 | 0.265 |
 | Bias | 0.282 | 0.214 |
-| Phase buffers | 0.136 | 0.039 |
+| Phase buffers | 0.135 | 0.039 |
 | Boosted drivers | 0.211 | 0.070 |
-| Total | 2.711 | 0.846 |
+| Total | 2.725 | 0.849 |
 
 ## Area
 
-The drawn OTA core is 18,425 um² (signoff/ota.toml, from its GDS). The rest is not drawn. An estimate of the filter's core, which is not binding, is two OTAs plus the 126 MIM units of the capacitor arrays at an 11.6 um pitch (16,955 um²), about 53,805 um², before the switches, bias, phase buffers, boosted drivers, controller and wiring.
+The drawn OTA core is 27,071 um² (signoff/ota.toml, from its GDS). The rest is not drawn. An estimate of the filter's core, which is not binding, is two OTAs plus the 126 MIM units of the capacitor arrays at an 11.6 um pitch (16,955 um²), about 71,097 um², before the switches, bias, phase buffers, boosted drivers, controller and wiring.
 
 ## Offset
 
-The offset is untrimmed. 12 fixed-seed mismatch samples at tt in range H give output offsets from -6.5 mV to 8.6 mV, mean 0.6 mV and sigma 4.9 mV, so a 3 sigma band of -14.0 mV to 15.3 mV (offset bench, extracted OTA). The stretch row asks for ±10 mV and is not met.
+The offset is untrimmed. 12 fixed-seed mismatch samples at tt in range H give output offsets from -3.4 mV to 2.8 mV, mean 0.0 mV and sigma 2.1 mV, so a 3 sigma band of -6.3 mV to 6.4 mV (offset bench, extracted OTA). The stretch row asks for ±10 mV.
 
 ## Plots
 
