@@ -30,7 +30,7 @@ The OTA core is drawn and extracted with capacitance only. Every figure below na
 | Input | 800 mVpp differential, common mode 0.9 V, from 500 Ω per side |
 | Load | 1 pF per output |
 
-The four corners of the rows are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Five further crossings were run once outside CI and are recorded in the design review.
+The four corners of the rows are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Five further crossings were run once outside CI on the earlier drawing of the OTA and are recorded in the design review. They have not been rerun on the present one.
 
 ## Specification
 
