@@ -564,7 +564,7 @@ merged) with every other block on its schematic, unless a row says otherwise.
      - Every drawn leaf is simulated from a merged extraction that keeps every capacitor. CI time is a
        budget row of the plan.
      - .ci/run's printed wall and CPU time on a clean clone
-     - 1,332 s of wall time and 8,105 s (135 minutes) of CPU time on 8 cores, against 961 s and 104
+     - 1,412 s of wall time and 8,736 s (146 minutes) of CPU time on 8 cores, against 961 s and 104
        minutes at the last landing. The tone bench now runs at two tone phases, the noise row is a
        command bench, and one tone at tt on the redrawn OTA takes 335 s of one core. Held.
    * - R9

@@ -209,14 +209,14 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 1,332 s of wall time and 8,105 s (135 minutes) of CPU time, build, layout and
+machine (8 cores) it took 1,412 s of wall time and 8,736 s (146 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
 The longest runs were the eight tones, four at each tone phase (293 s to 378 s each), the four
 agreement runs with their short transistor tones (185 s to 210 s each), the start bench in range H
 (153 s to 167 s each), the twelve offset samples (about 76 s each) and the eight model runs (71 s to
 121 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
 (`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of user time for its
-three runs). On 2 cores the same CPU time would take about 68 minutes, an estimate from the CPU time and
+three runs). On 2 cores the same CPU time would take about 73 minutes, an estimate from the CPU time and
 not a run.
 
 `make noise-transient` runs the whole filter at tt in range H for 4,800 clocks with seeded noise at
