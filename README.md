@@ -211,10 +211,10 @@ in signoff/pending, which CI prints.
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
 machine (8 cores) it took 1,412 s of wall time and 8,736 s (146 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
-The longest runs were the eight tones, four at each tone phase (293 s to 378 s each), the four
-agreement runs with their short transistor tones (185 s to 210 s each), the start bench in range H
-(153 s to 167 s each), the twelve offset samples (about 76 s each) and the eight model runs (71 s to
-121 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
+The longest runs were the eight tones, four at each tone phase (311 s to 380 s each), the four
+agreement runs with their short transistor tones (208 s to 221 s each), the start bench in range H
+(164 s to 173 s each), the twelve offset samples (87 s to 98 s each) and the eight model runs (78 s to
+133 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
 (`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of user time for its
 three runs). On 2 cores the same CPU time would take about 73 minutes, an estimate from the CPU time and
 not a run.
