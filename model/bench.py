@@ -15,7 +15,7 @@ from model.blocks import (BlockError, array_units, child_cpu_seconds,  # noqa: E
                           instance_values, simulate, unit_geometry)
 from model.ldi import TERMS, Capacitors, LdiBiquad, Ota, ideal_corner, series  # noqa: E402
 from model.measure import find_corner, long_spectrum, tone_gains  # noqa: E402
-from model.noise import Island, estimate, model_terms, read_networks  # noqa: E402
+from model.noise import estimate, model_terms, read_networks  # noqa: E402
 from rakebaseband.rawfile import RawFileError, read_raw  # noqa: E402
 from rakebaseband.tone import ToneError, sample_at, tone_gain_thd  # noqa: E402
 
@@ -241,9 +241,7 @@ def noise_bench():
     noise = read_networks(folder, network)
     clock = CLOCK[range_l]
     temperature = network["kelvin"]
-    island = Island(capacitors.c1, capacitors.c2, capacitors.c3, capacitors.c4, capacitors.ca,
-                    capacitors.cb, capacitors.input, capacitors.top)
-    terms = estimate(island, noise, clock, temperature)
+    terms = estimate(capacitors, noise, clock, temperature)
     # The model's OTAs settle fully with infinite gain here. Their gain and settling move no term
     # by more than about 0.01 dB, and the OTA benches stay out of this one.
     model = LdiBiquad(capacitors, Ota(), Ota(), clock, temperature, noise=noise)

@@ -1,6 +1,5 @@
 """Input-referred noise of the filter from the half-cycle charge recursion of its phasing."""
 
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,24 +11,12 @@ BAND_LOW = 1e3
 BAND_POINTS = 4000
 
 
-@dataclass(frozen=True)
-class Island:
-    """Capacitors per half that the recursion needs, in farads."""
-    c1: float
-    c2: float
-    c3: float
-    c4: float
-    ca: float
-    cb: float
-    input: float                # OTA input and wiring on each summing node
-    top: float                  # wiring of the sampling branches' top plates
-
-
 # RECURSION
 NODES = {"y2": 2, "v1": 3, "output": 4}
 
 
 def responses(island, clock, frequency, node="output"):
+    # island: the filter's Capacitors (c1 to cb, input and top are read)
     """Output at the end of each phase 1 for a unit of each source, by frequency.
 
     The unknowns are the charge that each summing-node island keeps while its OTA holds (Q1 from

@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "python")]
 from model.bench import filter_capacitors  # noqa: E402
 from model.blocks import BlockError, compose  # noqa: E402
 from model.ldi import TERMS, Network, SampleNoise  # noqa: E402
-from model.noise import NETWORKS, Island, estimate, responses, spectra  # noqa: E402
+from model.noise import NETWORKS, estimate, responses, spectra  # noqa: E402
 from rakebaseband.figures import printed_figures  # noqa: E402
 from rakebaseband.rawfile import read_raw  # noqa: E402
 from rakebaseband.tone import sample_at  # noqa: E402
@@ -124,8 +125,7 @@ def white_estimate(estimate_folder, densities):
     figures = printed_figures((estimate_folder / "noise.log").read_text())
     capacitors, _ = filter_capacitors(figures)
     summing = capacitors.input - figures["cp_ff"] * 1e-15
-    island = Island(capacitors.c1, capacitors.c2, capacitors.c3, capacitors.c4, capacitors.ca,
-                    capacitors.cb, summing, capacitors.top)
+    island = replace(capacitors, input=summing)
     low = np.geomspace(1e3, CLOCK / 2, 2000)
     high = np.geomspace(CLOCK / 2, 1e10, 4000)
     networks = {}

@@ -12,7 +12,7 @@ from model.blocks import BlockError, array_units, compose, instance_values  # no
 from model.ldi import (POINTS, Capacitors, LdiBiquad, Network, Ota, Phase, SampleNoise,  # noqa: E402
                        ideal_response, settle)
 from model.measure import find_corner, long_spectrum, tone_gains  # noqa: E402
-from model.noise import Island, estimate, model_terms, responses  # noqa: E402
+from model.noise import estimate, model_terms, responses  # noqa: E402
 from model.noise_transient import noisy_parent  # noqa: E402
 
 UNIT = 200e-15
@@ -181,9 +181,7 @@ def test_spectrum_of_twice_the_rms_reads_twice_as_much():
 
 # NOISE RECURSION
 def island(**changes):
-    c = capacitors()
-    values = dict(c1=c.c1, c2=c.c2, c3=c.c3, c4=c.c4, ca=c.ca, cb=c.cb, input=900e-15, top=3e-15)
-    return Island(**dict(values, **changes))
+    return replace(capacitors(), **dict(dict(input=900e-15, top=3e-15), **changes))
 
 
 def test_recursion_gives_the_filter_one_clock_late():
