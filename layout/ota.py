@@ -345,15 +345,19 @@ def stack_row(sizes):
     return row, {"gp_outn": source["m"], "gp_outp": source["m"], "vcp": 2 * cascode["m"]}
 
 
-def cascode_row(sizes):
-    size = sizes.pair("XM7", "XM8")
+def abba_row(sizes, names, kind, rail, sides, sd_buses, gate_buses):
+    """A differential pair of devices in two-finger units, the two sides interleaved ABBA."""
+    size = sizes.pair(*names)
     if size["m"] % 2:
-        sizes.fail(f"XM7 m={size['m']} is odd; the cascode row is drawn in two-finger units")
+        sizes.fail(f"{names[0]} m={size['m']} is odd; its row is drawn in two-finger units")
     count = size["m"] // 2
-    units = by_side(interleave(count), {"A": [unit("foldn", "vcn", "outn")] * count,
-                                        "B": [unit("foldp", "vcn", "outp")] * count})
-    row = Row("n", size["w"], size["l"], join_units(units), "vss",
-              ["outn", "outp", "foldn", "foldp", "vss"], ["vcn"])
+    units = by_side(interleave(count), {"A": [unit(*sides[0])] * count, "B": [unit(*sides[1])] * count})
+    return size, Row(kind, size["w"], size["l"], join_units(units), rail, sd_buses, gate_buses)
+
+
+def cascode_row(sizes):
+    size, row = abba_row(sizes, ("XM7", "XM8"), "n", "vss", (("foldn", "vcn", "outn"), ("foldp", "vcn", "outp")),
+                         ["outn", "outp", "foldn", "foldp", "vss"], ["vcn"])
     return row, {"vcn": 2 * size["m"]}
 
 
@@ -383,14 +387,8 @@ def sink_row(sizes):
 
 
 def pair_row(sizes):
-    size = sizes.pair("XM1", "XM2")
-    if size["m"] % 2:
-        sizes.fail(f"XM1 m={size['m']} is odd; the ABBA pair is drawn in two-finger units")
-    count = size["m"] // 2
-    units = by_side(interleave(count), {"A": [unit("tail", "inp", "foldn")] * count,
-                                        "B": [unit("tail", "inn", "foldp")] * count})
-    row = Row("p", size["w"], size["l"], join_units(units), "tail",
-              ["foldn", "foldp", "tail"], ["inp", "tail", "inn"])
+    size, row = abba_row(sizes, ("XM1", "XM2"), "p", "tail", (("tail", "inp", "foldn"), ("tail", "inn", "foldp")),
+                         ["foldn", "foldp", "tail"], ["inp", "tail", "inn"])
     return row, {"inp": size["m"], "inn": size["m"]}
 
 
