@@ -6,7 +6,7 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.76
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=6.1 l=0.3 m=32 mult=32 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ copy of XM1
 
 * NMOS FOLDED SOURCES
-XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=22 mult=22 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 220 uA, 22 fingers at the bias replica's 10 uA; floating-gated for class-AB drive; short L keeps Cgg low for alpha
+XM3 foldn gn_outn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=22 mult=22 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ 220 uA, 22 fingers at the bias replica's 10 uA (215 uA, gm/ID 11.4 at tt in ota_op, extracted); floating-gated for class-AB drive; short L keeps Cgg low for alpha
 XM4 foldp gn_outp vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=22 mult=22 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM3
 XM5 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=8 mult=8 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ CMFB slice, 80 uA; fewer fingers leave cmc out of range in mismatch samples in L (note on the settling margin)
 XM6 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 m=8 mult=8 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ copy of XM5
@@ -22,7 +22,7 @@ XM9 topn gp_outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.
 XM10 topp gp_outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=15 mult=15 ad=2.132 as=2.132 pd=15.28 ps=15.28 $ copy of XM9
 
 * FLOATING GATE COUPLING
-XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ 3.26 pF, bottom plate (met3) on inp; alpha 0.94 on XM3 at tt (Cgg 0.12 pF in ota_op, 0.20 pF of extracted wiring); 16 unit cells, eight in each inp quadrant
+XCB1 gn_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ 3.26 pF, bottom plate (met3) on inp; alpha 0.94 on XM3 at tt (Cgg 0.10 pF in ota_op, 0.20 pF of extracted wiring); 16 unit cells, eight in each inp quadrant
 XCB2 gp_outn inp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ 4.49 pF, bottom plate (met3) on inp; alpha 0.93 on XM9 at tt (Cgg 0.28 pF in ota_op, 0.21 pF of extracted wiring); 22 unit cells, eleven in each inp quadrant
 XCB3 gn_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=16 mult=16 mf=16 $ copy of XCB1, bottom plate on inn
 XCB4 gp_outp inn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95 m=22 mult=22 mf=22 $ copy of XCB2, bottom plate on inn
