@@ -44,15 +44,15 @@ def main():
 
         clocks = round(MEASURED_PERIODS * TONE_PERIOD / CLOCK_PERIOD)
         instants = SETTLE_PERIODS * TONE_PERIOD + SAMPLE_PHASE + CLOCK_PERIOD * np.arange(clocks)
-        samples = sample_at(time, output, instants)
-        result = tone_gain_thd(sample_at(time, source, instants), samples, MEASURED_PERIODS)
+        result = tone_gain_thd(sample_at(time, source, instants),
+                               sample_at(time, output, instants),
+                               MEASURED_PERIODS)
     except (RawFileError, ToneError, KeyError) as error:
         sys.exit(f"tone_post: {error}")
 
     print(f"gain_db = {result.gain_db:.4f}")
     print(f"thd_dbc = {result.thd_dbc:.2f}")
-    # Whole tone periods, so the mean is the DC left by power-up and offset alone
-    print(f"output_dc_mv = {1e3 * np.mean(samples):.4f}")
+    print(f"output_dc_mv = {1e3 * result.dc:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Gain and harmonic distortion of a sampled tone, taken coherently."""
+"""Gain, harmonic distortion and DC of a sampled tone, taken coherently."""
 
 from dataclasses import dataclass
 
@@ -16,6 +16,7 @@ class ToneResult:
     fundamental: float           # output amplitude, in the samples' unit
     reference: float             # input amplitude
     harmonics_dbc: dict          # harmonic number to level against the fundamental
+    dc: float                    # mean of the output over its whole periods
 
 
 def sample_at(time, values, instants):
@@ -76,4 +77,4 @@ def tone_gain_thd(reference, output, cycles, harmonics=range(2, 10)):
     thd = 10 * np.log10(max(power, 1e-60) / fundamental ** 2)
     gain = 20 * np.log10(fundamental / reference_amplitude)
     return ToneResult(float(gain), float(thd), float(fundamental),
-                      float(reference_amplitude), levels)
+                      float(reference_amplitude), levels, float(np.mean(output)))

@@ -55,6 +55,18 @@ def test_offset_does_not_count():
     assert tone_gain_thd(record({1: 0.4}), output, CYCLES).thd_dbc < -200
 
 
+def test_known_output_dc():
+    for offset in (-3e-3, 2e-3):
+        output = record({1: 0.4}, {1: 0.7}) + offset
+        assert tone_gain_thd(record({1: 0.4}), output, CYCLES).dc == pytest.approx(offset, abs=1e-15)
+
+
+def test_tone_phase_leaves_no_dc():
+    for phase in (0.0, np.pi / 2):
+        output = record({1: 0.4, 2: 0.01}, {1: phase, 2: phase})
+        assert tone_gain_thd(record({1: 0.4}), output, CYCLES).dc == pytest.approx(0.0, abs=1e-15)
+
+
 def test_amplitude_of_one_harmonic():
     assert amplitude(record({2: 0.3}), CYCLES, 2) == pytest.approx(0.3, rel=1e-12)
     assert amplitude(record({2: 0.3}), CYCLES, 1) == pytest.approx(0.0, abs=1e-12)
