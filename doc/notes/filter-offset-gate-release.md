@@ -136,6 +136,8 @@ Attempt 1 is not in the filter cell. Before it can be, it must still be run at s
 
 ## Adopted: the difference hold, with wider summing-node shorts
 
-The difference hold of attempt 1 is now in cells/biquad.spice (XM7, XM8, XS9 and XS10, gated by pugq). The tone bench prints the output's DC over its four measured tone periods (output_dc_mv), and the project row tone_output_dc holds it within ±1 mV at every corner, with the tone started at 0° and at 90°, so that pu and pug fall at two different points of the tone.
+The difference hold of attempt 1 is now in cells/biquad.spice (XM7, XM8, XS9 and XS10, gated by pugq). The tone bench prints the output's DC over its four measured tone periods (output_dc_mv), and the project rows tone_output_dc and tone_output_dc_90 hold it within ±1 mV at every corner, with the tone started at 0° and at 90°, so that pu and pug fall at two different points of the tone.
 
-With attempt 1's summing-node shorts of w=1 um, `signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 --at phase=0,90` (extracted OTA at the settling counts, on a scratch copy) gave -1.68 mV and +1.21 mV. A 1 um switch has about 2.5 kohm, and with the summing node's several picofarads its time constant is a large part of a half period, so the input charge of the last clock before pug falls is still being shared between the halves when the gates are released. With XM7 and XM8 at w=10 um the same run gave -0.009 mV and +0.027 mV. The same copy at the other corners (`--corner ss_cold,ss_hot,ff_hot`) gave -0.31 mV and +0.17 mV at ss_cold, -0.38 mV and +0.25 mV at ss_hot, and +0.005 mV and +0.040 mV at ff_hot, against -5.66 mV and +2.46 mV at tt without the hold.
+With attempt 1's summing-node shorts of w=1 um, `signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 --at phase=0,90` (on a scratch copy whose OTA is the extraction of the earlier drawing with the counts of run b of the note on the settling margin, the other blocks on their schematics) gave -1.68 mV and +1.21 mV. A 1 um switch has about 2.5 kohm, and with the summing node's several picofarads its time constant is a large part of a half period, so the input charge of the last clock before pug falls is still being shared between the halves when the gates are released. With XM7 and XM8 at w=10 um the same run gave -0.009 mV and +0.027 mV. The same copy at the other corners (`--corner ss_cold,ss_hot,ff_hot`) gave -0.31 mV and +0.17 mV at ss_cold, -0.38 mV and +0.25 mV at ss_hot, and +0.005 mV and +0.040 mV at ff_hot, against -5.66 mV and +2.46 mV at tt without the hold.
+
+On the redrawn OTA, `signoff run signoff/biquad.toml` (extracted OTA, clean clone) gives tone_output_dc -0.39 mV to -0.09 mV and tone_output_dc_90 0.04 mV to 0.24 mV over the four corners, and the offset row -6.29 mV to 6.38 mV at 3 sigma of its 12 samples.

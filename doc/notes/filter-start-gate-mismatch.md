@@ -71,7 +71,7 @@ The gate row under mismatch is within reach of a drive that leaves before the ga
 
 ## With the redrawn OTA, the difference hold and the kit's output buffers
 
-`signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 -j 3` (the start half of `make mismatch`), with the OTA redrawn at the settling counts, the summing nodes and outputs joined while pug is high, and the controller's outputs through the kit's buf_2 cells:
+`signoff sim review/review.toml start --corner ss_cold --samples 8 --at range_l=1 -j 3` (the start half of `make mismatch`), with the OTA redrawn at the settling counts and extracted, the other blocks on their schematics, the summing nodes and outputs joined while pug is high, and the controller's outputs through the kit's buf_2 cells:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|

@@ -10,4 +10,4 @@ Operating-point runs of the same deck with the gating made ideal in front of buf
 
 ## Fix
 
-The reference-mode gating is made by XSPICE gates in front of the same buf_2 drivers that the transient uses, so the IP pins still see only the kit's cells on the filter's supply. With it, the start bench printed every figure at tt, ss_cold and ff_hot in both ranges (bias_us 0.45 us at worst, cm_error_mv 34.3 mV and gate_error_mv 4.44 mV at worst), on the OTA as drawn before its redraw.
+The reference-mode gating is made by XSPICE gates in front of the same buf_2 drivers that the transient uses, so the IP pins still see only the kit's cells on the filter's supply. With it, the start bench printed every figure at tt, ss_cold and ff_hot in both ranges (bias_us 0.45 us at worst, cm_error_mv 34.3 mV and gate_error_mv 4.44 mV at worst), on the extracted OTA as drawn before its redraw, the other blocks on their schematics.

@@ -36,7 +36,7 @@ alone, so the wiring is that of the 27 and 3 drawing (dc_gain_db):
 A slice of 6 fingers clears all eight samples in both ranges at tt, at the cost of three floating-gated
 fingers in the sink. At ss_cold in L a slice of 7 still left one sample at 46.8 dB (note on the settling
 margin), so the cell takes 22 and 8, which held every sample at ss_cold, ss_hot and ff_hot in both ranges
-and gave 73.2 dB to 75.6 dB at tt on the redrawn OTA.
+and gave 73.2 dB to 75.6 dB at tt on the redrawn, extracted OTA (`signoff sim signoff/biquad.toml ota_ac --corner tt --samples 8 --at range_l=0,1`).
 
 The slice does not set the offset spread. The worst offset sample at tt in H (sample 8 of 12, -10.70 mV
 as drawn) reads -11.34 mV with 24 and 6 in the same way.
