@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from rakebaseband.figures import printed_figures  # noqa: E402
+from rakebaseband.figures import printed_figures, run_folder  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NO_OTA = {"switch", "bias_start"}
@@ -150,15 +150,13 @@ def rows_table(spec):
 
 
 def figures(spec, bench, corner, range_l, log_name="run.log"):
-    # signoff names a folder by the row's value (0) or by the value given with --at (0.0)
-    names = [f"{corner}_range_l_{range_l}"]
-    if isinstance(range_l, int):
-        names.append(f"{corner}_range_l_{float(range_l)}")
-    for name in names:
-        log = spec / bench / name / log_name
-        if log.exists():
-            return printed_figures(log.read_text())
-    raise SystemExit(f"missing run: {spec / bench / f'{corner}_range_l_{range_l}' / log_name}")
+    try:
+        log = run_folder(spec / bench, corner, range_l) / log_name
+    except FileNotFoundError as error:
+        raise SystemExit(str(error))
+    if not log.exists():
+        raise SystemExit(f"missing run: {log}")
+    return printed_figures(log.read_text())
 
 
 def ota_table(spec):
@@ -250,7 +248,7 @@ def ideal_text(spec):
 def offset_text(spec):
     samples = []
     for folder in sorted((spec / "offset").glob("tt_range_l_0_sample_*")):
-        values = figures(spec, "offset", "tt", f"0_sample_{folder.name.rsplit('_', 1)[1]}")
+        values = printed_figures((folder / "run.log").read_text())
         samples.append(values["output_mv"])
     if not samples:
         raise SystemExit("no offset samples")

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from rakebaseband.figures import printed_figures  # noqa: E402
+from rakebaseband.figures import printed_figures, run_folder  # noqa: E402
 from rakebaseband.rawfile import read_raw  # noqa: E402
 from rakebaseband.tone import amplitude, sample_at  # noqa: E402
 from tone_post import (CLOCK_PERIOD, MEASURED_PERIODS, SAMPLE_PHASE,  # noqa: E402
@@ -112,14 +112,6 @@ def start_plot(raw_path, out, corner):
     figure.tight_layout()
     figure.savefig(out / f"start_{corner}.png", dpi=90)
     plt.close(figure)
-
-
-def run_folder(runs, corner, range_l):
-    """A run's folder, named by the row's range (0) or by the range given with --at (0.0)."""
-    for name in (f"{corner}_range_l_{range_l}", f"{corner}_range_l_{range_l}.0"):
-        if (runs / name).is_dir():
-            return runs / name
-    raise SystemExit(f"missing run: {runs / f'{corner}_range_l_{range_l}'}")
 
 
 def model_plots(model_runs, agree_runs, out):
