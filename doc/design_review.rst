@@ -564,8 +564,8 @@ merged) with every other block on its schematic, unless a row says otherwise.
      - Every drawn leaf is simulated from a merged extraction that keeps every capacitor. CI time is a
        budget row of the plan.
      - .ci/run's printed wall and CPU time on a clean clone
-     - 1,412 s of wall time and 8,736 s (146 minutes) of CPU time on 8 cores, against 961 s and 104
-       minutes at the last landing. The tone bench now runs at two tone phases, the noise row is a
+     - 1,554 s of wall time and 9,625 s (160 minutes) of CPU time on 8 cores, against 961 s and 104
+       minutes at the last landing (8,105 s and 8,736 s in two earlier runs of the same figures). The tone bench now runs at two tone phases, the noise row is a
        command bench, and one tone at tt on the redrawn OTA takes 335 s of one core. Held.
    * - R9
      - The noise bench left out OTA 1's noise on v1 while it holds, which C3 samples (35.1 uV folded at

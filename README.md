@@ -209,15 +209,16 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 1,412 s of wall time and 8,736 s (146 minutes) of CPU time, build, layout and
+machine (8 cores) it took 1,554 s of wall time and 9,625 s (160 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
-The longest runs were the eight tones, four at each tone phase (311 s to 380 s each), the four
-agreement runs with their short transistor tones (208 s to 221 s each), the start bench in range H
-(164 s to 173 s each), the twelve offset samples (87 s to 98 s each) and the eight model runs (78 s to
-133 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
+The longest runs were the eight tones, four at each tone phase (330 s to 443 s each), the four
+agreement runs with their short transistor tones (214 s to 240 s each), the start bench in range H
+(191 s to 243 s each), the twelve offset samples (81 s to 92 s each) and the eight model runs (80 s to
+138 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
 (`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of user time for its
-three runs). On 2 cores the same CPU time would take about 73 minutes, an estimate from the CPU time and
-not a run.
+three runs). Three clean-clone runs of the same figures on this machine took 8,105 s, 8,736 s and 9,625 s of CPU
+time, so the figure varies by about a tenth from run to run. On 2 cores the last would take about 80
+minutes, an estimate from the CPU time and not a run.
 
 `make noise-transient` runs the whole filter at tt in range H for 4,800 clocks with seeded noise at
 each OTA input, outside CI (about 95 minutes of one core), and prints its in-band figure beside the
