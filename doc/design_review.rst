@@ -509,7 +509,7 @@ Not checked so far, and so not claimed:
   from settle.sp at tt. The agreement at 250 kHz is insensitive to it.
 - SFDR reflects only the slew nonlinearity.
 
-Review of the drawn OTA (R6 to R15)
+Review of the drawn OTA (R6 to R16)
 -----------------------------------
 
 A further round read the design with the OTA drawn, as a new user would from a clean clone, and the plan
@@ -652,3 +652,10 @@ merged) with every other block on its schematic, unless a row says otherwise.
        to 0.0976 dB and at worst -80.3 dBc. The start in L at ss_cold gives gate_error_mv 2.5 mV to
        11.7 mV (one sample above 10 mV, one with no reference point), which stays in signoff/pending.
        Adopted.
+   * - R16
+     - A supply moved after the reset can fail the main figure, and a 100 ns ramp (ss_cold, H) the gate
+       and common-mode rows. The documents omitted both conditions.
+     - Documents only
+     - Conditions stated
+     - Scratch copies of tone and start
+     - Both fail
