@@ -564,9 +564,11 @@ merged) with every other block on its schematic, unless a row says otherwise.
      - Every drawn leaf is simulated from a merged extraction that keeps every capacitor. CI time is a
        budget row of the plan.
      - .ci/run's printed wall and CPU time on a clean clone
-     - 1,554 s of wall time and 9,625 s (160 minutes) of CPU time on 8 cores, against 961 s and 104
-       minutes at the last landing (8,105 s and 8,736 s in two earlier runs of the same figures). The tone bench now runs at two tone phases, the noise row is a
-       command bench, and one tone at tt on the redrawn OTA takes 335 s of one core. Held.
+     - 1,971 s of wall time and 12,010 s (200 minutes) of CPU time on 8 cores, above the budget, in a
+       run where each group of benches took 10% to 43% longer than in the run before it (9,625 s, with
+       8,105 s and 8,736 s in two earlier runs of the same figures), against 961 s and 104 minutes
+       before the tone bench ran at two tone phases and the noise row became a command bench. One tone
+       at tt on the redrawn OTA took 335 s of one core. Listed in signoff/pending.
    * - R9
      - The noise bench left out OTA 1's noise on v1 while it holds, which C3 samples (35.1 uV folded at
        ff_hot), so its 148.9 uV read about 151.6 uV under its own referral.

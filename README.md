@@ -211,16 +211,19 @@ in signoff/pending, which CI prints.
 
 `bash .ci/run` installs what is missing and runs `make test`, as CI does on every landing. It prints
 its wall time and the CPU time of everything it ran. In a fresh clone with an empty HOME on this
-machine (8 cores) it took 1,554 s of wall time and 9,625 s (160 minutes) of CPU time, build, layout and
+machine (8 cores) it took 1,971 s of wall time and 12,010 s (200 minutes) of CPU time, build, layout and
 extraction included, with SIGNOFF OPEN for signoff/biquad.toml and SIGNOFF PASS for signoff/ota.toml.
-The longest runs were the eight tones, four at each tone phase (330 s to 443 s each), the four
-agreement runs with their short transistor tones (214 s to 240 s each), the start bench in range H
-(191 s to 243 s each), the twelve offset samples (81 s to 92 s each) and the eight model runs (80 s to
-138 s each). One whole-filter run on the redrawn OTA, the tone at tt in range H, takes 335 s of one core
-(`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of user time for its
-three runs). Three clean-clone runs of the same figures on this machine took 8,105 s, 8,736 s and 9,625 s of CPU
-time, so the figure varies by about a tenth from run to run. On 2 cores the last would take about 80
-minutes, an estimate from the CPU time and not a run.
+That is above the 30 minutes and 180 CPU minutes that the plan budgets for CI, and it is listed in
+signoff/pending. The longest runs were the eight tones, four at each tone phase (363 s to 540 s each),
+the four agreement runs with their short transistor tones (272 s to 322 s each), the start bench in
+range H (260 s to 312 s each), the twelve offset samples (96 s to 124 s each) and the eight model runs
+(114 s to 186 s each), all read from the times of their run folders. The shortest and the longest of
+each group took 10% to 43% longer than in the clean-clone run before, which took 9,625 s with the same
+benches, so the machine ran slower. Four clean-clone runs of the same figures on this machine took 8,105 s, 8,736 s, 9,625 s and
+12,010 s of CPU time. On 2 cores the last would take about 100 minutes, an estimate from the CPU time and
+not a run. One whole-filter run on the redrawn OTA, the tone at tt in range H, took 335 s of one core in
+an earlier run (`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of
+user time for its three runs).
 
 `make noise-transient` runs the whole filter at tt in range H for 4,800 clocks with seeded noise at
 each OTA input, outside CI (about 95 minutes of one core), and prints its in-band figure beside the

@@ -95,10 +95,10 @@ Model corner at every corner, from the model bench, and its agreement with a tra
 
 | Corner | Corner H (kHz) | Corner L (kHz) | Model minus transistors at 250 kHz, H (dB) | SNR to fs/20, H (dB) | SFDR, H (dB) | Transistor time over model time |
 |---|---|---|---|---|---|---|
-| tt | 982.6 | 245.66 | -0.0023 | 69.4 | 88.9 | 5023 |
-| ss_cold | 982.7 | 245.67 | -0.0040 | 70.9 | 89.4 | 5516 |
-| ss_hot | 982.5 | 245.66 | -0.0019 | 69.1 | 88.6 | 4918 |
-| ff_hot | 982.3 | 245.65 | -0.0004 | 68.1 | 88.6 | 4912 |
+| tt | 982.6 | 245.66 | -0.0023 | 69.4 | 88.9 | 6719 |
+| ss_cold | 982.7 | 245.67 | -0.0040 | 70.9 | 89.4 | 6355 |
+| ss_hot | 982.5 | 245.66 | -0.0019 | 69.1 | 88.6 | 5948 |
+| ff_hot | 982.3 | 245.65 | -0.0004 | 68.1 | 88.6 | 5589 |
 
 SNR and SFDR come from a 16,384-clock model record of an 800 mVpp tone near 250 kHz, which the transistor benches cannot reach in CI. They are model figures only. The model injects the same noise samples as the noise estimate below into its charge equations, and the noise bench prints its figure for each term beside the estimate's.
 
