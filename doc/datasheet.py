@@ -20,11 +20,10 @@ NO_OTA = {"switch", "bias_start"}
 MODEL_BENCHES = {"model"}
 
 # conditions of the start bench
-START_CONDITION = "after a 10 us supply ramp, rst_n released at its end"
 ROW_CONDITIONS = {
-    "startup_bias": f" {START_CONDITION}",
-    "startup_cm": f", 2 us {START_CONDITION}",
-    "startup_gates": f", 2 us {START_CONDITION}",
+    "startup_bias": "from the end of a 10 us supply ramp, rst_n released at its end",
+    "startup_cm": "2 us after a 10 us supply ramp, rst_n released at its end",
+    "startup_gates": "2 us after a 10 us supply ramp, rst_n released at its end",
 }
 
 
@@ -149,7 +148,7 @@ def rows_table(spec):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         limit = f"{found['limit']} {found['unit']}".strip()
         if row["name"] in ROW_CONDITIONS:
-            limit = f"{limit}{ROW_CONDITIONS[row['name']]}"
+            limit = f"{limit}, {ROW_CONDITIONS[row['name']]}"
         least, typical, greatest, sampled = spread(values.get(row["name"], []))
         if row.get("statistic"):
             # values.csv holds the band of such a row, so the samples come from their runs

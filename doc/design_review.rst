@@ -659,5 +659,5 @@ merged) with every other block on its schematic, unless a row says otherwise.
        and common-mode rows. The documents omitted both conditions.
      - Documents only
      - Conditions stated
-     - Scratch copies of tone and start
+     - Scratch copies of tone and start (notes)
      - Both fail

@@ -88,7 +88,7 @@ gives every row with its source and the OTA's own figures at each corner.
 | switch_junction_forward (project) | junction forward bias at most 0.3 V | 0.148 V, ff_hot | schematic, no OTA | met |
 | switch_nonoverlap (project) | boosted edges at least 0 ns clear of the other phase | 0.82 ns, ss_cold | schematic, no OTA | met |
 
-A faster ramp (100 ns at ss_cold in H) fails the gate and common-mode rows.
+A faster ramp (100 ns at ss_cold in H) fails the gate and common-mode rows, in a copy of the start bench run outside CI with the OTA extracted (note on start-up after a fast supply ramp).
 
 The OTA's own configuration, signoff/ota.toml, judges the layout and holds ota_gain on the extracted
 OTA (69.7 dB at ff_hot in H, the same figure as above). It gives SIGNOFF PASS.
@@ -219,9 +219,9 @@ the four agreement runs with their short transistor tones (272 s to 322 s each),
 range H (260 s to 312 s each), the twelve offset samples (96 s to 124 s each) and the eight model runs
 (114 s to 186 s each), all read from the times of their run folders. The shortest and the longest of
 each group took 10% to 43% longer than in the clean-clone run before, which took 9,625 s with the same
-benches, so the machine ran slower. Four clean-clone runs of the same figures on this machine took 8,105 s, 8,736 s, 9,625 s and
-12,010 s of CPU time. On 2 cores the last would take about 100 minutes, an estimate from the CPU time and
-not a run. One whole-filter run on the redrawn OTA, the tone at tt in range H, took 335 s of one core in
+benches, so the machine ran slower. Earlier clean-clone runs of the same figures took 8,105 s and
+8,736 s. On 2 cores the last run would take about 100 minutes, an estimate from the CPU time and not a
+run. One whole-filter run on the redrawn OTA, the tone at tt in range H, took 335 s of one core in
 an earlier run (`signoff sim signoff/biquad.toml tone --corner tt --at range_l=0 -j 1`, 1,003 s of
 user time for its three runs).
 
